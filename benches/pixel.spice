@@ -1,0 +1,27 @@
+* Bench 4T pixel on its column line, with the line's own bias and load
+.subckt pixel col rs rst_b tx_b pd vrst_pix vdda_pix ipix vss
+
+* floating diffusion, 20 fF keeps gate feedthrough small
+XCFD fd vss cparasitic c=20f
+
+* Reset and transfer gates are PMOS, active low, so that a 3.3 V drive gives
+* a hard reset at 2.6 V where an NMOS with body effect would not turn on.
+XMRST fd rst_b vrst_pix vdda_pix sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMTX fd tx_b pdx vdda_pix sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+* photodiode stands in as a level behind 20 kohm; the transfer pulls fd to it
+RPD pd pdx 20k
+XCPD pdx vss cparasitic c=5f
+
+* source follower and row select
+XMSF vdda_pix fd sf vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMRS sf rs line vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* column line: 2 mm of metal, 1 pF, 1 kohm
+XCL1 line vss cparasitic c=0.5p
+RL line col 1k
+XCL2 col vss cparasitic c=0.5p
+
+* line bias 5 uA, mirrored from ipix
+XMB0 ipix ipix vss vss sg13_hv_nmos w=2u l=2u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XMB1 line ipix vss vss sg13_hv_nmos w=2u l=2u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+.ends pixel

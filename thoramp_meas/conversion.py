@@ -1,0 +1,80 @@
+"""Codes, ideal codes and timing of the conversions in a whole-column record."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .waveform import MeasurementError, crossings, first_crossing, read_bus, signal, value_at
+
+CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
+FULL_SCALE_CODES = 1024
+
+
+@dataclass
+class Conversion:
+    reset_v: float      # pixel line when S_S opens after reset
+    signal_v: float     # pixel line when S_S opens after transfer
+    lsb_v: float        # (vrt - vrb) / 1024 at the signal sample
+    code: int
+    over: bool
+    time_us: float      # registering clock edge to valid
+
+    @property
+    def ideal(self):
+        return (self.reset_v - self.signal_v) / self.lsb_v
+
+    @property
+    def error(self):
+        return self.code - self.ideal
+
+
+def conversions(waves):
+    """Every conversion in the record, in order.
+
+    The record holds time, vdd, clk, start, s_s, valid, over, code9..code0,
+    pix, vrt and vrb. A conversion starts at the first rising clock edge at
+    which start is high and ends at the rising edge of valid.
+    """
+    time = signal(waves, "time")
+    threshold = 0.5 * float(np.median(signal(waves, "vdd")))
+    if threshold <= 0:
+        raise MeasurementError("the vdd record is not positive")
+    starts = crossings(time, signal(waves, "start"), threshold, "rise")
+    valids = crossings(time, signal(waves, "valid"), threshold, "rise")
+    samples = crossings(time, signal(waves, "s_s"), threshold, "fall")
+    if starts.size == 0:
+        raise MeasurementError("no start pulse in the record")
+    if valids.size != starts.size:
+        raise MeasurementError(f"{starts.size} start pulses but {valids.size} valid strobes")
+    result = []
+    for index, (start, valid) in enumerate(zip(starts, valids)):
+        edge = first_crossing(time, signal(waves, "clk"), threshold, "rise", after=start)
+        window = samples[(samples > edge) & (samples < valid)]
+        if window.size != 2:
+            raise MeasurementError(f"conversion {index}: {window.size} pixel samples, not 2")
+        strobe = valid + 10e-9
+        lsb = (value_at(time, signal(waves, "vrt"), window[1])
+               - value_at(time, signal(waves, "vrb"), window[1])) / FULL_SCALE_CODES
+        if lsb <= 0:
+            raise MeasurementError(f"conversion {index}: vrt is not above vrb")
+        result.append(Conversion(
+            reset_v=value_at(time, signal(waves, "pix"), window[0]),
+            signal_v=value_at(time, signal(waves, "pix"), window[1]),
+            lsb_v=lsb,
+            code=read_bus(waves, CODE_BITS, strobe, threshold),
+            over=bool(read_bus(waves, ["over"], strobe, threshold)),
+            time_us=(valid - edge) * 1e6,
+        ))
+    return result
+
+
+def report(items, judged):
+    """Lines of the bench log: every conversion, marking those judged."""
+    lines = []
+    for index, item in enumerate(items):
+        mark = "judged" if index in judged else "warm-up"
+        lines.append(
+            f"conversion {index} ({mark}): reset {item.reset_v:.4f} V, signal {item.signal_v:.4f} V, "
+            f"ideal {item.ideal:.2f}, code {item.code}, over {int(item.over)}, "
+            f"error {item.error:+.2f} LSB, {item.time_us:.3f} us")
+    return lines
