@@ -1,0 +1,156 @@
+Thoramp ramp buffer settling and loop stability
+.include ../spice/ramp_gen.spice
+
+.param cline=44.72u
+.option method=gear reltol=1e-4
+
+* SUPPLIES AND REFERENCES
+VDDA vdda_ramp 0 {vdda}
+VDDS vdd_seq 0 {vdd}
+VRT vrt_src 0 1.5
+VRB vrb_src 0 0.5
+RRT vrt_src vrt 10
+RRB vrb_src vrb 10
+IRAMP iramp 0 10u
+RRAMP iramp 0 100meg
+
+* COARSE CODE
+* taps 14, 15, 16 and 17 from clock edges at 0, 100, 150 and 300 ns;
+* 15 to 16 switches bit 4 at the tree root, 16 to 17 bit 0 at the leaves.
+* Bits leave the sequencer 0.5 ns after the edge, with 0.3 ns edges.
+VCG4 cg4_src 0 pwl(0 0 150.5n 0 150.8n {vdd})
+VCG3 cg3_src 0 {vdd}
+VCG0 cg0_src 0 pwl(0 {vdd} 100.5n {vdd} 100.8n 0 300.5n 0 300.8n {vdd})
+RCG5 0 cg5 1k
+RCG4 cg4_src cg4 1k
+RCG3 cg3_src cg3 1k
+RCG2 0 cg2 1k
+RCG1 0 cg1 1k
+RCG0 cg0_src cg0 1k
+
+* FINE CODE AT THE REST TAP 48
+VFG fg_src 0 {vdd}
+RFG5 fg_src fg5 1k
+RFG4 0 fg4 1k
+RFG3 fg_src fg3 1k
+RFG2 0 fg2 1k
+RFG1 0 fg1 1k
+RFG0 0 fg0 1k
+
+* FTRIM
+VFT ft_src 0 0
+RFT4 ft_src ft4 1k
+RFT3 ft_src ft3 1k
+RFT2 ft_src ft2 1k
+RFT1 ft_src ft1 1k
+RFT0 ft_src ft0 1k
+
+XRG vrt vrb cg5 cg4 cg3 cg2 cg1 cg0 fg5 fg4 fg3 fg2 fg1 fg0 ft4 ft3 ft2 ft1 ft0
++ vrc vrf iramp vdd_seq vdda_ramp 0 ramp_gen
+
+* LINE LOADS
+* cline of MIM on each line, and the column's switch onto C_S and C_H
+XCLC vrc 0 cap_cmim w=cline l=cline
+XCWC vrc 0 cparasitic c=50f
+XSCN vrc vdda_ramp colc 0 sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XSCP vrc 0 colc vdda_ramp sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+XCCC colc 0 cap_cmim w=18.26u l=18.26u
+XCLF vrf 0 cap_cmim w=cline l=cline
+XCWF vrf 0 cparasitic c=50f
+XSHN vrf vdda_ramp colf 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSHP vrf 0 colf vdda_ramp sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCCF colf 0 cap_cmim w=18.26u l=18.26u
+
+* LOOP GAIN
+* Copies of the buffer with their loops opened by a series source between
+* output and inverting input (Middlebrook voltage injection: the gate is a far
+* higher impedance than the output). T = -v(out)/v(fb). Each input comes
+* through its line's tree and string as seen from the tree output: 17.5 kohm
+* coarse; fine, 48 kohm of string to its 2 pF bypass, then 15 kohm of tree.
+IPM pm_bias 0 10u
+RPM pm_bias 0 100meg
+VPM pm_src 0 1.0 $ mid-range
+XRPC pm_src pc_in 0 rppd w=0.5u l=34.2u
+XCPC pc_in 0 cparasitic c=30f
+XPC pc_in pc_fb pc_out pm_bias vdda_ramp 0 ramp_buffer
+VIC pc_fb pc_out dc 0 ac 1
+XRPS pm_src pf_string 0 rppd w=0.5u l=94.2u
+XCPS pf_string 0 cap_cmim w=36.5u l=36.5u
+XRPF pf_string pf_in 0 rppd w=0.5u l=29.3u
+XCPF pf_in 0 cparasitic c=30f
+XPF pf_in pf_fb pf_out pm_bias vdda_ramp 0 ramp_buffer
+VIF pf_fb pf_out dc 0 ac 1
+XLPC pc_out 0 cap_cmim w=44.72u l=44.72u
+XWPC pc_out 0 cparasitic c=50f
+XSPN pc_out vdda_ramp pc_col 0 sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XSPP pc_out 0 pc_col vdda_ramp sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+XCPCC pc_col 0 cap_cmim w=18.26u l=18.26u
+XLPF pf_out 0 cap_cmim w=44.72u l=44.72u
+XWPF pf_out 0 cparasitic c=50f
+XSFN pf_out vdda_ramp pf_col 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSFP pf_out 0 pf_col vdda_ramp sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCPFC pf_col 0 cap_cmim w=18.26u l=18.26u
+
+.save v(vrc) v(vrf) v(vrt) v(vrb) v(vdd_seq) v(xrg.xlad.ft0) v(xrg.xlad.ft63)
+.save v(pc_out) v(pc_fb) v(pf_out) v(pf_fb)
+
+.control
+set num_threads=1
+
+* FINE STEP AT BOTH TRIM ENDS
+op
+let lsb_v = (v(vrt) - v(vrb)) / 1024
+let fine_step_lsb_trim0 = (v(xrg.xlad.ft0) - v(xrg.xlad.ft63)) / 63 / lsb_v
+let vdd_v = v(vdd_seq)
+alter vft dc = $&vdd_v
+print fine_step_lsb_trim0
+op
+let lsb_v = (v(vrt) - v(vrb)) / 1024
+let fine_step_lsb_trim31 = (v(xrg.xlad.ft0) - v(xrg.xlad.ft63)) / 63 / lsb_v
+print fine_step_lsb_trim31
+alter vft dc = 0
+
+* PHASE MARGIN
+ac dec 50 10k 1g
+let t_coarse = -v(pc_out) / v(pc_fb)
+let t_fine = -v(pf_out) / v(pf_fb)
+let ph_coarse = 180 + 180 / pi * cph(t_coarse)
+let ph_fine = 180 + 180 / pi * cph(t_fine)
+meas ac m_fu_coarse when vdb(t_coarse)=0 fall=1
+meas ac m_fu_fine when vdb(t_fine)=0 fall=1
+meas ac m_pm_coarse find ph_coarse at=m_fu_coarse
+meas ac m_pm_fine find ph_fine at=m_fu_fine
+let coarse_pm_deg = m_pm_coarse
+let fine_pm_deg = m_pm_fine
+let coarse_ugb_mhz = m_fu_coarse / 1e6
+print coarse_pm_deg fine_pm_deg coarse_ugb_mhz
+
+* COARSE STEP AT 3.0 AND 3.6 PF OF LINE
+* error 25 ns after the clock edge against the tap's value after a long hold,
+* the worse of the root and leaf steps
+foreach side 44.72u 48.99u
+  alterparam cline=$side
+  reset
+  tran 0.5n 450n
+  meas tran m_final16 find v(vrc) at=295n
+  meas tran m_final17 find v(vrc) at=445n
+  meas tran m_mid16 find v(vrc) at=175n
+  meas tran m_mid17 find v(vrc) at=325n
+  let lsb_t = (v(vrt)[0] - v(vrb)[0]) / 1024
+  let err_root = abs(m_mid16 - m_final16) / lsb_t
+  let err_leaf = abs(m_mid17 - m_final17) / lsb_t
+  let err = err_root
+  if err_leaf > err_root
+    let err = err_leaf
+  end
+  if $side = 44.72u
+    let coarse_step_err_lsb = err
+    let coarse_step_lsb = (m_final16 - m_final17) / lsb_t
+    print coarse_step_err_lsb coarse_step_lsb
+  else
+    let coarse_step_err_3p6_lsb = err
+    print coarse_step_err_3p6_lsb
+  end
+end
+.endc
+.end

@@ -1,0 +1,81 @@
+* Column front end and comparator chain
+.include preamp1.spice
+.include preamp2.spice
+.include preamp3.spice
+.include cmp_out.spice
+.include column_bias.spice
+.include level_shift.spice
+
+* The bench sinks 1 uA from ibias, which flows out of a PMOS diode on vdda.
+.subckt column_core pix vrc vrf vcm1 vcm2 ibias s_s s_r s_c s_h s_a s_bw comp vdda vdd vss
+
+* BIAS
+XBIAS ibias vbn vdda vss column_bias
+
+* SWITCH DRIVERS
+XLSS s_s ss_hv ss_hvb vdd vdda vss level_shift
+XLSR s_r sr_hv sr_hvb vdd vdda vss level_shift
+XLSC s_c sc_hv sc_hvb vdd vdda vss level_shift
+XLSH s_h sh_hv sh_hvb vdd vdda vss level_shift
+XLSA s_a sa_hv sa_hvb vdd vdda vss level_shift
+XLSB s_bw bw_hv bw_hvb vdd vdda vss level_shift
+
+* SAMPLING SWITCHES
+XSSN pix ss_hv p2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pixel line settles in 100 ns
+XSSP pix ss_hvb p2 vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the 1.5 V end
+XSCN vrc sc_hv p2 vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.7u pd=12.7u $ 0.6 kOhm into about 1 pF at P2, small against the ramp line
+XSCP vrc sc_hvb p2 vdda sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.7u pd=24.7u $ carries the 1.5 V end
+XSHN vrf sh_hv p3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fine ramp moves 1 LSB a cycle
+XSHP vrf sh_hvb p3 vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the 1.5 V end
+XSR p1 sr_hv vcm1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 V of gate drive at vcm1, injection cancels in CDS
+
+* SAMPLING AND HOLDING CAPACITORS
+XCS p1 p2 cap_cmim w=17.25u l=17.25u $ 0.45 pF for kT/C, top plate on the floating P1
+XCH p2 p3 cap_cmim w=18.2u l=18.2u $ 0.5 pF, bottom plate on P3
+XPCS p2 vss cparasitic c=45f $ C_S bottom plate
+XPCH p3 vss cparasitic c=50f $ C_H bottom plate
+XWP1 p1 vss cparasitic c=5f $ P1 wiring
+XWP2 p2 vss cparasitic c=10f $ P2 wiring to three switches
+XWP3 p3 vss cparasitic c=5f $ P3 wiring
+
+* PREAMP1 AND OUTPUT OFFSET STORAGE
+XPA1 p1 vcm1 o1p o1n ibias vdda vss preamp1
+XCDP i2p o1n cap_cmim w=18.2u l=18.2u $ 0.5 pF a side, kT/C and the C_D divider
+XCDN i2n o1p cap_cmim w=18.2u l=18.2u $ matched to XCDP
+XPCDP o1n vss cparasitic c=50f $ C_D bottom plate on the driven side
+XPCDN o1p vss cparasitic c=50f $ C_D bottom plate on the driven side
+XWO1P o1p vss cparasitic c=5f $ wiring
+XWO1N o1n vss cparasitic c=5f $ wiring
+XSAP i2p sa_hv vcm2 vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 30 kOhm, auto-zero pole near 5 MHz with PreAmp1; hv NMOS because the kit's lv PMOS switch reads excess noise
+XSAN i2n sa_hv vcm2 vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ matched to XSAP
+XWI2P i2p vss cparasitic c=3f $ wiring
+XWI2N i2n vss cparasitic c=3f $ wiring
+
+* PREAMP2 AND BANDWIDTH LIMIT
+* S_BW loads both PreAmp2 and PreAmp3 during the fine phase. Two poles near
+* 5 MHz give about 4 MHz of noise bandwidth and also filter PreAmp3's noise.
+* While S_BW is open the capacitors sit at vcm2, so nothing is carried over.
+XPA2 i2p i2n o2p o2n vbn vdd vss preamp2
+XBWP o2p bw_hv bwp vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 kOhm, well below the 40 kOhm load
+XBWN o2n bw_hv bwn vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matched to XBWP
+XRBP bwp bw_hvb vcm2 vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ holds the cap at vcm2 while S_BW is open
+XRBN bwn bw_hvb vcm2 vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ matched to XRBP
+XCBP vss bwp vss vss sg13_lv_nmos w=12u l=5u ng=2 as=2.04p ad=1.14p ps=16.7u pd=6.76u $ 0.74 pF in inversion, pole near 5 MHz with the 40 kOhm load
+XCBN vss bwn vss vss sg13_lv_nmos w=12u l=5u ng=2 as=2.04p ad=1.14p ps=16.7u pd=6.76u $ matched to XCBP
+XWO2P o2p vss cparasitic c=5f $ wiring
+XWO2N o2n vss cparasitic c=5f $ wiring
+
+* PREAMP3 AND OUTPUT STAGE
+XPA3 o2p o2n o3p o3n vbn vdd vss preamp3
+XBW3P o3p bw_hv bw3p vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 kOhm, well below the 80 kOhm load
+XBW3N o3n bw_hv bw3n vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matched to XBW3P
+XRB3P bw3p bw_hvb vcm2 vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ holds the cap at vcm2 while S_BW is open
+XRB3N bw3n bw_hvb vcm2 vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ matched to XRB3P
+XCB3P vss bw3p vss vss sg13_lv_nmos w=6u l=5u ng=2 as=1.02p ad=0.57p ps=8.68u pd=3.76u $ 0.37 pF, second pole near 5 MHz with the 80 kOhm load
+XCB3N vss bw3n vss vss sg13_lv_nmos w=6u l=5u ng=2 as=1.02p ad=0.57p ps=8.68u pd=3.76u $ matched to XCB3P
+XWO3P o3p vss cparasitic c=4f $ wiring
+XWO3N o3n vss cparasitic c=4f $ wiring
+XOUT o3p o3n comp vbn vdd vss cmp_out
+XWCMP comp vss cparasitic c=3f $ wiring to the register
+.ends column_core
+
