@@ -1,5 +1,5 @@
 * Whole-column test fixture: converter, bench pixel, references, clocks
-.include ../spice/thoramp.spice
+* the converter, thoramp.spice or thoramp_rtl.spice, is included by the deck
 .include pixel.spice
 
 * SUPPLIES
@@ -37,10 +37,10 @@ RIRAMP iramp 0 100meg
 
 * ladder ends follow the replica pixel held in reset
 ERT vrt_src 0 line_rst 0 1
-VRTO vrt_src vrt_off pwl(0 {vrt_offset} 11.9u {vrt_offset} 11.925u {vrt_offset_late})
+VRTO vrt_off vrt_src pwl(0 {vrt_offset} 11.9u {vrt_offset} 11.925u {vrt_offset_late})
 RRT vrt_off vrt 20
 ERB vrb_src 0 vrt 0 1
-VRBO vrb_src vrb_off -1.0
+VRBO vrb_src vrb_off 1.0
 RRB vrb_off vrb 20
 
 * rated ramp load: 3 pF of MIM on each line besides the column
@@ -61,14 +61,14 @@ COVER over 0 5f
 XLRS px_rs pix_rs pix_rs_b vdd vdda_pix 0 level_shift
 XLRST px_rst pix_rst pix_rst_b vdd vdda_pix 0 level_shift
 XLTX px_tx pix_tx pix_tx_b vdd vdda_pix 0 level_shift
-IPIX vdda_pix ipix 5u
+IPIX vdda_pix ipix 20u
 XPIX pix pix_rs pix_rst_b pix_tx_b pd vrst_pix vdda_pix ipix 0 pixel
 
 * replica pixels: one held in reset sets vrt, one in transfer places the signal
 VON pix_on 0 {vdda}
-IPIXR vdda_pix ipix_rst 5u
+IPIXR vdda_pix ipix_rst 20u
 XREPR line_rst pix_on 0 vdda_pix vrst_pix vrst_pix vdda_pix ipix_rst 0 pixel
-IPIXS vdda_pix ipix_sig 5u
+IPIXS vdda_pix ipix_sig 20u
 XREPS line_sig pix_on vdda_pix 0 pd vrst_pix vdda_pix ipix_sig 0 pixel
 * servo integrator: pd moves until line_sig = line_rst - delta
 GSERVO 0 pd servo_ref line_sig 20u

@@ -21,7 +21,7 @@ XCL1 line vss cparasitic c=0.5p
 RL line col 1k
 XCL2 col vss cparasitic c=0.5p
 
-* line bias 5 uA, mirrored from ipix
-XMB0 ipix ipix vss vss sg13_hv_nmos w=2u l=2u as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XMB1 line ipix vss vss sg13_hv_nmos w=2u l=2u as=0.7p ad=0.7p ps=4.7u pd=4.7u
+* line bias, mirrored 1:1 from ipix (20 uA in the benches, so a 0.5 V step settles in 100 ns)
+XMB0 ipix ipix vss vss sg13_hv_nmos w=8u l=2u as=2.7p ad=2.7p ps=16.7u pd=16.7u
+XMB1 line ipix vss vss sg13_hv_nmos w=8u l=2u as=2.7p ad=2.7p ps=16.7u pd=16.7u
 .ends pixel

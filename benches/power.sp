@@ -1,31 +1,31 @@
 Thoramp column and ramp generator power over one conversion at 20 MHz
 * The column logic runs as kit transistor cells on the column supplies, so
-* its switching power is counted with the column. The second conversion is
-* measured, from its start edge to the next.
+* its switching power is counted with the column. The conversion starts after
+* 0.5 us of settling from power-up and is measured from its start edge to valid.
+.include ../spice/thoramp.spice
 .include column_bench.spice
 
 .param vrt_offset=0 vrt_offset_late=0
-.param ft4=0 ft3=1 ft2=1 ft1=0 ft0=0
+.param ft4=1 ft3=1 ft2=1 ft1=1 ft0=1
 .param sh1=0 sh0=1
 
 * STIMULUS
-VSTART start_src 0 pwl(0 0 204.75n 0 205n {vdd} 245n {vdd} 245.25n 0
-+ 6.05475u 0 6.055u {vdd} 6.095u {vdd} 6.09525u 0
-+ 11.90475u 0 11.905u {vdd} 11.945u {vdd} 11.94525u 0)
-VDELTA delta 0 pwl(0 0.3 3.075u 0.3 3.1u 0.5)
+VSTART start_src 0 pwl(0 0 504.75n 0 505n {vdd} 545n {vdd} 545.25n 0)
+VDELTA delta 0 0.5
 
-.option method=gear reltol=1e-4
+.option reltol=1e-3
 .save v(vdd) v(vdda) i(vdda) i(vdd) i(vddr) i(vdds) v(valid)
 
 .control
 set num_threads=1
-tran 0.2n 12.0u 0 1n
-meas tran i_col_a avg i(vdda) from=6.075u to=11.925u
-meas tran i_col_d avg i(vdd) from=6.075u to=11.925u
-meas tran i_ramp avg i(vddr) from=6.075u to=11.925u
-meas tran i_seq avg i(vdds) from=6.075u to=11.925u
-meas tran v_a avg v(vdda) from=6.075u to=11.925u
-meas tran v_d avg v(vdd) from=6.075u to=11.925u
+tran 1n 6.5u 0 10n uic
+meas tran t_valid when v(valid)=0.6 rise=1
+meas tran i_col_a avg i(vdda) from=525n to=6.375u
+meas tran i_col_d avg i(vdd) from=525n to=6.375u
+meas tran i_ramp avg i(vddr) from=525n to=6.375u
+meas tran i_seq avg i(vdds) from=525n to=6.375u
+meas tran v_a avg v(vdda) from=525n to=6.375u
+meas tran v_d avg v(vdd) from=525n to=6.375u
 let col_a = -i_col_a*v_a*1e6
 let col_d = -i_col_d*v_d*1e6
 let column = col_a + col_d

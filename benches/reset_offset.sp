@@ -1,10 +1,11 @@
 Thoramp conversions with vrt 0.1 V above, then 0.1 V below the pixel reset level
 * A warm-up and a judged conversion of the same mid-scale input at +0.1 V,
 * then the same input at -0.1 V. CDS must give the same code in both.
+.include ../spice/thoramp_rtl.spice
 .include column_bench.spice
 
 .param vrt_offset=0.1 vrt_offset_late=-0.1
-.param ft4=0 ft3=1 ft2=1 ft1=0 ft0=0
+.param ft4=1 ft3=1 ft2=1 ft1=1 ft0=1
 .param sh1=0 sh0=1
 
 * STIMULUS
@@ -13,16 +14,16 @@ VSTART start_src 0 pwl(0 0 204.75n 0 205n {vdd} 245n {vdd} 245.25n 0
 + 11.90475u 0 11.905u {vdd} 11.945u {vdd} 11.94525u 0)
 VDELTA delta 0 0.5
 
-.option method=gear reltol=1e-4
-.save v(vdd) v(clk) v(start) v(xdut.s_s) v(valid) v(over) v(pix) v(vrt) v(vrb)
+.option method=gear reltol=1e-3
+.save v(vdd) v(clk) v(start) v(xdut.s_r) v(valid) v(over) v(pix) v(vrt) v(vrb)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
 set num_threads=1
-tran 0.2n 17.9u 0 1n
-let s_s = v(xdut.s_s)
+tran 1n 17.9u 0 10n uic
+let s_r = v(xdut.s_r)
 set wr_singlescale
 set wr_vecnames
-wrdata reset_offset.dat v(vdd) v(clk) v(start) s_s v(valid) v(over) v(pix) v(vrt) v(vrb) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata reset_offset.dat v(vdd) v(clk) v(start) s_r v(valid) v(over) v(pix) v(vrt) v(vrb) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -8,7 +8,7 @@ SEQ_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 
 .PHONY: seq
 
-seq: $(SEQ_DIR)/thoramp_seq_column.spice $(SEQ_DIR)/thoramp_seq_shared.vvp
+seq: $(SEQ_DIR)/thoramp_seq_column.spice $(SEQ_DIR)/thoramp_seq_shared.vvp $(SEQ_DIR)/thoramp_seq.vvp
 
 $(SEQ_DIR)/thoramp_seq_column.v: $(SEQ_RTL) flow/seq_column.tcl
 	@mkdir -p $(@D)
@@ -22,3 +22,12 @@ $(SEQ_DIR)/thoramp_seq_column.spice: $(SEQ_DIR)/thoramp_seq_column.v flow/netlis
 $(SEQ_DIR)/thoramp_seq_shared.vvp: $(SEQ_RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s thoramp_seq_shared -o $@ $(SEQ_RTL)
+
+# The whole sequencer in Icarus, for the long conversion benches; its column part instantiates
+# the kit's clock gate.
+$(SEQ_DIR)/sg13g2_slgcp_1.v: flow/clock_gate_model.py
+	@mkdir -p $(@D)
+	$(PYTHON) flow/clock_gate_model.py $@ --pdk-root $(PDK_ROOT)
+
+$(SEQ_DIR)/thoramp_seq.vvp: $(SEQ_RTL) $(SEQ_DIR)/sg13g2_slgcp_1.v
+	iverilog -g2012 -Wall -s thoramp_seq -o $@ $(SEQ_RTL) $(SEQ_DIR)/sg13g2_slgcp_1.v

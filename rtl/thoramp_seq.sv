@@ -25,6 +25,7 @@ module thoramp_seq_shared (
   localparam int COARSE_FIRST = 20;
   localparam int FINE_FIRST = 52;
   localparam int FINE_REST_TAP = 48;
+  localparam int COARSE_LAST_TAP = 32;
 
   function automatic logic [5:0] gray(input int value);
     logic [5:0] bits;
@@ -85,8 +86,12 @@ module thoramp_seq_shared (
       fine    <= running_next && in_range(cycle_next, FINE_FIRST, LAST_CYCLE - 1);
       done    <= running_next && cycle_next == LAST_CYCLE;
 
+      // The coarse line stays on tap 32 through the fine phase, so it does not move while
+      // S_C opens at the end of the coarse phase, nor couple into P2 while the code forms.
       if (running_next && in_range(cycle_next, COARSE_FIRST, FINE_FIRST - 1))
         cg <= gray(cycle_next - (COARSE_FIRST - 1));
+      else if (running_next && in_range(cycle_next, FINE_FIRST, LAST_CYCLE - 1))
+        cg <= gray(COARSE_LAST_TAP);
       else
         cg <= gray(0);
 

@@ -23,8 +23,11 @@ XLSB s_bw bw_hv bw_hvb vdd vdda vss level_shift
 * SAMPLING SWITCHES
 XSSN pix ss_hv p2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pixel line settles in 100 ns
 XSSP pix ss_hvb p2 vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the 1.5 V end
-XSCN vrc sc_hv p2 vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.7u pd=12.7u $ 0.6 kOhm into about 1 pF at P2, small against the ramp line
-XSCP vrc sc_hvb p2 vdda sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.7u pd=24.7u $ carries the 1.5 V end
+XSCN vrc sc_hv p2 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 2 kOhm into 0.6 pF at P2, 1 ns; small, since its charge lands on the held level
+XSCP vrc sc_hvb p2 vdda sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ carries the 1.5 V end
+* Half-size dummies on P2 take up the channel charge that S_C releases as it opens
+XSCND p2 sc_hvb p2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of XSCN
+XSCPD p2 sc_hv p2 vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half of XSCP
 XSHN vrf sh_hv p3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fine ramp moves 1 LSB a cycle
 XSHP vrf sh_hvb p3 vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the 1.5 V end
 XSR p1 sr_hv vcm1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 V of gate drive at vcm1, injection cancels in CDS

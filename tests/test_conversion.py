@@ -18,7 +18,7 @@ def record(path, plan):
     phase = time / PERIOD - cycle
     clk = np.where(phase < 0.5, VDD, 0.0)
     start = np.zeros_like(time)
-    s_s = np.zeros_like(time)
+    s_r = np.zeros_like(time)
     valid = np.zeros_like(time)
     pix = np.full_like(time, 1.5)
     bits = {f"code{bit}": np.zeros_like(time) for bit in range(10)}
@@ -27,8 +27,8 @@ def record(path, plan):
         first = 2 + index * 120
         start[(cycle == first - 1) & (phase >= 0.2)] = VDD
         start[(cycle == first) & (phase < 0.2)] = VDD
-        s_s[(cycle >= first) & (cycle < first + 5)] = VDD
-        s_s[(cycle >= first + 11) & (cycle < first + 18)] = VDD
+        s_r[(cycle >= first) & (cycle < first + 4)] = VDD
+        s_r[(cycle >= first + 11) & (cycle < first + 17)] = VDD
         pix[(cycle >= first) & (cycle < first + 12)] = reset
         pix[cycle >= first + 12] = level
         done = cycle >= first + 117
@@ -37,7 +37,7 @@ def record(path, plan):
             bits[f"code{bit}"][done] = VDD * ((code >> bit) & 1)
         over[done] = VDD * flag
     columns = {"time": time, "vdd": np.full_like(time, VDD), "clk": clk, "start": start,
-               "s_s": s_s, "valid": valid, "over": over, "pix": pix,
+               "s_r": s_r, "valid": valid, "over": over, "pix": pix,
                "vrt": np.full_like(time, 1.5), "vrb": np.full_like(time, 0.5), **bits}
     names = list(columns)
     np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names),

@@ -2,7 +2,11 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "flow"))
+from clock_gate_model import clock_gate_model as gate_source  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "thoramp_seq.sv"
@@ -28,14 +32,8 @@ def run(command, cwd, timeout=600):
 
 
 def clock_gate_model(folder):
-    # Icarus cannot read the kit's whole cell library, so take the clock gate and its latch alone.
-    cells = (STDCELL / "verilog" / "sg13g2_stdcell.v").read_text()
-    primitives = (STDCELL / "verilog" / "sg13g2_udp.v").read_text()
-    gate = re.search(r"^module sg13g2_slgcp_1 .*?^endmodule", cells, re.S | re.M)
-    latch = re.search(r"^primitive ihp_latch \(.*?^endprimitive", primitives, re.S | re.M)
-    assert gate and latch, "clock gate model not found in the kit"
     path = folder / "sg13g2_slgcp_1.v"
-    path.write_text("`timescale 1ns / 10ps\n" + latch.group(0) + "\n\n" + gate.group(0) + "\n")
+    path.write_text(gate_source(STDCELL))
     return path
 
 

@@ -12,8 +12,8 @@ FULL_SCALE_CODES = 1024
 
 @dataclass
 class Conversion:
-    reset_v: float      # pixel line when S_S opens after reset
-    signal_v: float     # pixel line when S_S opens after transfer
+    reset_v: float      # pixel line when S_R opens after reset
+    signal_v: float     # pixel line when S_R opens after transfer
     lsb_v: float        # (vrt - vrb) / 1024 at the signal sample
     code: int
     over: bool
@@ -31,9 +31,11 @@ class Conversion:
 def conversions(waves):
     """Every conversion in the record, in order.
 
-    The record holds time, vdd, clk, start, s_s, valid, over, code9..code0,
+    The record holds time, vdd, clk, start, s_r, valid, over, code9..code0,
     pix, vrt and vrb. A conversion starts at the first rising clock edge at
-    which start is high and ends at the rising edge of valid.
+    which start is high and ends at the rising edge of valid. The pixel is
+    sampled when S_R opens: from then on P1 floats and C_S keeps the line's
+    level, whatever the line does before S_S opens.
     """
     time = signal(waves, "time")
     threshold = 0.5 * float(np.median(signal(waves, "vdd")))
@@ -41,7 +43,7 @@ def conversions(waves):
         raise MeasurementError("the vdd record is not positive")
     starts = crossings(time, signal(waves, "start"), threshold, "rise")
     valids = crossings(time, signal(waves, "valid"), threshold, "rise")
-    samples = crossings(time, signal(waves, "s_s"), threshold, "fall")
+    samples = crossings(time, signal(waves, "s_r"), threshold, "fall")
     if starts.size == 0:
         raise MeasurementError("no start pulse in the record")
     if valids.size != starts.size:

@@ -177,7 +177,8 @@ module seq_column_tb;
     int  expected_cg, expected_fg;
     cycle = current_cycle();
     run = cycle != NONE && cycle <= 116;
-    expected_cg = run && between(cycle, 20, 51) ? gray(cycle - 19) : gray(0);
+    expected_cg = run && between(cycle, 20, 51) ? gray(cycle - 19)
+                : run && between(cycle, 52, 115) ? gray(32) : gray(0);
     expected_fg = run && between(cycle, 52, 115) ? gray(63 - (cycle - 52)) : gray(48);
 
     check(busy == run, $sformatf("busy %b in cycle %0d", busy, cycle));

@@ -1,0 +1,36 @@
+# Design notes
+
+Each entry is a failure met while designing the first transistor-level cut, with its cause and the fix.
+
+## Comparator chain and front end
+
+- **Output stage too slow.** A five-transistor OTA followed by a common-source stage took 7 ns after PreAmp3 crossed, because its high-impedance node sat at a rail for a small input. Fixed with a symmetric OTA with 1:2 mirrors, quarter-unit keep-alive currents, a 3 uA tail and a low-threshold first inverter.
+- **Ramp settling takes 40% of the delay budget.** A ramp line modelled as 770 ohm (1/gm of the buffer's output branch) into 4 pF needs 8 ns to cross the threshold. PreAmp2 went to 16 units with 40 kohm loads, cmp_out to 3 units, and S_C was widened to 6u/12u.
+- **Offset sigma 2.5 mV against a 1.8 mV plan.** PreAmp2's offset is referred to the input through PreAmp1's gain, the C_D divider and alpha, about 0.7 in all. Narrower PreAmp1 diode loads raise its gain to 1.0 at the same speed.
+- **Low-voltage PMOS switches read excess noise.** In .noise they gave 1.37 times kT/C rms, so the auto-zero term read 211 uV. S_A and S_BW became sg13_hv NMOS driven through level_shift, and the noise deck now checks a switch and an rppd resistor against kT/C.
+- **Chain noise after PreAmp2 was not band-limited.** PreAmp3 and cmp_out added about 60 uV. A second S_BW capacitor pair was placed on PreAmp3's outputs.
+- **Floating gates in .noise.** PreAmp2's gate leakage pulled the floating inputs to 0.45 V through 1 Tohm bias paths. The noise deck attaches noiseless 1 Gohm paths instead.
+- **Mismatched load resistor.** An edit that changed one of PreAmp2's load resistors gave a 59 mV output offset. Both loads are always edited together.
+- **.noise without an ac source.** A .noise whose input source had no ac value stopped with "too many iterations"; the source now has `ac 1`.
+
+## Ramp generator
+
+- **Coarse tree kick.** With 4 um switches every leaf pair toggling together kicked the string taps by about 100 mV, and the buffer followed (0.46 and -0.48 LSB at ss and ff). 1 um switches bring it below 0.15 LSB.
+- **Fine string charge kick.** Switching the leaf level leaves net charge on the fine string, whose common mode is about 50 kohm and recovers with about 25 ns. Errors reached 0.54 LSB on 1 LSB steps. A 2 pF MIM from each end of the fine string to vrt and vrb brings them below 0.055 LSB.
+- **Buffer undershoot at heavy load.** The zero resistor (rppd) and the output gm move in opposite directions over corners, so with 3.6 pF at ff_hot the buffer undershot by 1.2 LSB. Cc went from 0.5 to 0.4 pF and the resistor from 5 to 7 kohm.
+- **A broken tree reads as perfect settling.** A miswired tree gave zero step error because nothing moved. The bench also prints the step size (coarse_step_lsb, 31.98 expected).
+
+## Sequencer
+
+- **S_C could open at the start of cycle 20.** The comparator register still held the sample of cycle 19. It now loads comp only in the coarse and fine phases.
+- **S_H never opened for late decisions at large sh_delay.** Taken literally, a decision at tap 32 with sh_delay of 1 or more left S_H closed. The counter behind S_H is forced to its end count in cycle 51, so S_H opens by the falling edge of cycle 51.
+- **Icarus cannot read the kit's cell library** ("sorry: ifnone with an edge-sensitive path"). flow/clock_gate_model.py takes the clock gate and its latch primitive alone.
+- **A pin-to-pin assign.** Yosys leaves `s_bw = fine` as an assign, which a SPICE subcircuit cannot express, so `insbuf` places a buffer cell there.
+- **Testbench race.** The start cycle was recorded before the cycle counter moved on the same edge, so every check was one cycle off. It is recorded 0.5 ns after the edge.
+
+## Whole column
+
+- **NMOS pixel gates could not reset hard.** With body effect, an sg13_hv NMOS reset gate at 3.3 V left the floating diffusion soft-reset and drifting, so the line's reset level sat 200 mV below the replica's. The bench pixel uses PMOS reset and transfer gates, which give a hard reset at 2.5 V.
+- **Operating point of the whole converter does not converge.** gmin stepping, source stepping and the transient operating point all fail once the ramp generator, sequencer and column are together, although each converges alone. The conversion decks start from zero with `uic` and let the supplies, biases and the first (unjudged) conversion settle the circuit.
+- **Two Icarus models in one run.** ngspice hosts one Icarus simulation a process ("This VVP simulation has already run and can not be reused"), so a bench cannot run the shared part and the column part as two d_cosim instances. The long benches take the whole sequencer in one instance (seq_rtl.spice).
+- **CPU time of the column logic as kit cells.** The 129 synthesised cells (1616 transistors) raise the cost of a whole transient from about 36 s to about 310 s a microsecond, so a conversion would take about 30 minutes. The conversion benches run the same RTL through d_cosim with kit buffers on every output, and the power bench keeps the cells as transistors for one conversion.
