@@ -20,6 +20,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: seq
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
 test: pytest signoff
