@@ -3,18 +3,20 @@
 .include pixel.spice
 
 * SUPPLIES
-VDDA vdda 0 {vdda}
-VDD vdd 0 {vdd}
-VDDR vdda_ramp 0 {vdda}
-VDDS vdd_seq 0 {vdd}
-VDDP vdda_pix 0 {vdda}
-VRSTP vrst_pix 0 2.5
+* The whole converter has no operating point that ngspice finds, so the decks start
+* from zero (uic) and the supplies ramp up in 100 ns.
+VDDA vdda 0 pwl(0 0 100n {vdda})
+VDD vdd 0 pwl(0 0 100n {vdd})
+VDDR vdda_ramp 0 pwl(0 0 100n {vdda})
+VDDS vdd_seq 0 pwl(0 0 100n {vdd})
+VDDP vdda_pix 0 pwl(0 0 100n {vdda})
+VRSTP vrst_pix 0 pwl(0 0 100n 2.5)
 
 * CLOCK AND CONTROLS
 * clk rises at 25 ns + n 50 ns; start pulses straddle one rising edge
 VCLK clk_src 0 pulse(0 {vdd} 24.75n 0.5n 0.5n 24.5n 50n)
 RCLK clk_src clk 50
-VRSTN rstn_src 0 pwl(0 0 100n 0 100.5n {vdd})
+VRSTN rstn_src 0 pwl(0 0 150n 0 150.5n {vdd})
 RRSTN rstn_src rst_n 50
 RSTART start_src start 50
 VFT4 ft4 0 {ft4*vdd}
@@ -26,13 +28,13 @@ VSH1 sh_delay1 0 {sh1*vdd}
 VSH0 sh_delay0 0 {sh0*vdd}
 
 * REFERENCES
-VCM1 vcm1_src 0 1.3
+VCM1 vcm1_src 0 pwl(0 0 100n 1.3)
 RCM1 vcm1_src vcm1 100
-VCM2 vcm2_src 0 0.8
+VCM2 vcm2_src 0 pwl(0 0 100n 0.8)
 RCM2 vcm2_src vcm2 100
-IBIAS ibias 0 1u
+IBIAS ibias 0 pwl(0 0 100n 1u)
 RIBIAS ibias 0 100meg
-IRAMP iramp 0 10u
+IRAMP iramp 0 pwl(0 0 100n 10u)
 RIRAMP iramp 0 100meg
 
 * ladder ends follow the replica pixel held in reset
@@ -61,14 +63,14 @@ COVER over 0 5f
 XLRS px_rs pix_rs pix_rs_b vdd vdda_pix 0 level_shift
 XLRST px_rst pix_rst pix_rst_b vdd vdda_pix 0 level_shift
 XLTX px_tx pix_tx pix_tx_b vdd vdda_pix 0 level_shift
-IPIX vdda_pix ipix 20u
+IPIX vdda_pix ipix pwl(0 0 100n 20u)
 XPIX pix pix_rs pix_rst_b pix_tx_b pd vrst_pix vdda_pix ipix 0 pixel
 
 * replica pixels: one held in reset sets vrt, one in transfer places the signal
-VON pix_on 0 {vdda}
-IPIXR vdda_pix ipix_rst 20u
+VON pix_on 0 pwl(0 0 100n {vdda})
+IPIXR vdda_pix ipix_rst pwl(0 0 100n 20u)
 XREPR line_rst pix_on 0 vdda_pix vrst_pix vrst_pix vdda_pix ipix_rst 0 pixel
-IPIXS vdda_pix ipix_sig 20u
+IPIXS vdda_pix ipix_sig pwl(0 0 100n 20u)
 XREPS line_sig pix_on vdda_pix 0 pd vrst_pix vdda_pix ipix_sig 0 pixel
 * servo integrator: pd moves until line_sig = line_rst - delta
 GSERVO 0 pd servo_ref line_sig 20u

@@ -81,7 +81,8 @@ module thoramp_seq_shared (
       s_s     <= running_next && (in_range(cycle_next, 0, 4) || in_range(cycle_next, 11, 17));
       s_r     <= running_next && (in_range(cycle_next, 0, 3) || in_range(cycle_next, 11, 16));
       s_a     <= running_next && in_range(cycle_next, 0, 9);
-      sc_load <= running_next && (in_range(cycle_next, 6, 9) || cycle_next == 19);
+      // sc_load overlaps the first coarse cycle, so S_C does not glitch open as coarse rises.
+      sc_load <= running_next && (in_range(cycle_next, 6, 9) || in_range(cycle_next, 19, 20));
       coarse  <= running_next && in_range(cycle_next, COARSE_FIRST, FINE_FIRST - 1);
       fine    <= running_next && in_range(cycle_next, FINE_FIRST, LAST_CYCLE - 1);
       done    <= running_next && cycle_next == LAST_CYCLE;
@@ -154,11 +155,14 @@ module thoramp_seq_column (
   end
 
   // COARSE DECISION
-  // sc_load clears the decision, and cg is gray(0) then, so the tap clears with it.
+  // load clears the state before each phase of sampling; cg is gray(0) then, so the tap
+  // clears with it.
+  logic load;
   logic coarse_enable;
   logic coarse_clk;
 
-  assign coarse_enable = sc_load || (coarse && comp_q && !decided);
+  assign load          = sc_load && !coarse;
+  assign coarse_enable = load || (coarse && comp_q && !decided);
 
   sg13g2_slgcp_1 coarse_gate (.GCLK(coarse_clk), .GATE(coarse_enable), .CLK(clk), .SCE(1'b0));
 
@@ -167,7 +171,7 @@ module thoramp_seq_column (
       decided    <= 1'b0;
       coarse_tap <= '0;
     end else begin
-      decided    <= !sc_load;
+      decided    <= !load;
       coarse_tap <= cg;
     end
   end
@@ -178,7 +182,7 @@ module thoramp_seq_column (
   logic fine_enable;
   logic fine_clk;
 
-  assign fine_enable = sc_load || (fine && !returned && (comp_q != tripped));
+  assign fine_enable = load || (fine && !returned && (comp_q != tripped));
 
   sg13g2_slgcp_1 fine_gate (.GCLK(fine_clk), .GATE(fine_enable), .CLK(clk), .SCE(1'b0));
 
@@ -188,8 +192,8 @@ module thoramp_seq_column (
       returned <= 1'b0;
       fine_tap <= '0;
     end else begin
-      tripped  <= !sc_load;
-      returned <= !sc_load && tripped;
+      tripped  <= !load;
+      returned <= !load && tripped;
       fine_tap <= fg;
     end
   end
@@ -204,14 +208,14 @@ module thoramp_seq_column (
 
   assign clk_n       = !clk;
   assign last_coarse = coarse && cg == LAST_TAP;
-  assign age_enable  = sc_load || last_coarse || (decided && age != 2'd3);
+  assign age_enable  = load || last_coarse || (decided && age != 2'd3);
 
   sg13g2_slgcp_1 age_gate (.GCLK(age_clk), .GATE(age_enable), .CLK(clk_n), .SCE(1'b0));
 
   always_ff @(posedge age_clk or negedge rst_n) begin
     if (!rst_n)
       age <= '0;
-    else if (sc_load)
+    else if (load)
       age <= '0;
     else if (last_coarse)
       age <= 2'd3;
@@ -223,7 +227,7 @@ module thoramp_seq_column (
   logic decision;
 
   assign decision = decided || (coarse && comp_q);
-  assign s_c      = sc_load || (coarse && !decision);
+  assign s_c      = (sc_load && !(coarse && comp_q)) || (coarse && !decision);
   assign s_h      = !(coarse && decision && age >= sh_delay);
   assign s_bw     = fine;
 

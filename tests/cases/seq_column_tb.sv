@@ -190,7 +190,7 @@ module seq_column_tb;
     check(s_r == (run && (between(cycle, 0, 3) || between(cycle, 11, 16))),
           $sformatf("s_r in cycle %0d", cycle));
     check(s_a == (run && between(cycle, 0, 9)), $sformatf("s_a in cycle %0d", cycle));
-    check(sc_load == (run && (between(cycle, 6, 9) || cycle == 19)),
+    check(sc_load == (run && (between(cycle, 6, 9) || between(cycle, 19, 20))),
           $sformatf("sc_load in cycle %0d", cycle));
     check(coarse == (run && between(cycle, 20, 51)), $sformatf("coarse in cycle %0d", cycle));
     check(fine == (run && between(cycle, 52, 115)), $sformatf("fine in cycle %0d", cycle));
