@@ -34,3 +34,8 @@ Each entry is a failure met while designing the first transistor-level cut, with
 - **Operating point of the whole converter does not converge.** gmin stepping, source stepping and the transient operating point all fail once the ramp generator, sequencer and column are together, although each converges alone. The conversion decks start from zero with `uic` and let the supplies, biases and the first (unjudged) conversion settle the circuit.
 - **Two Icarus models in one run.** ngspice hosts one Icarus simulation a process ("This VVP simulation has already run and can not be reused"), so a bench cannot run the shared part and the column part as two d_cosim instances. The long benches take the whole sequencer in one instance (seq_rtl.spice).
 - **CPU time of the column logic as kit cells.** The 129 synthesised cells (1616 transistors) raise the cost of a whole transient from about 36 s to about 310 s a microsecond, so a conversion would take about 30 minutes. The conversion benches run the same RTL through d_cosim with kit buffers on every output, and the power bench keeps the cells as transistors for one conversion.
+- **Ladder ends reversed in the fixture.** The offset sources for vrt and vrb were written with their nodes swapped, so vrb sat 1 V above vrt and the first conversions were meaningless. The fixture now places vrb 1.0 V below vrt, and the conversion reader fails when vrt is not above vrb.
+- **S_C's charge moved the held level by 17 mV.** The 6u/12u transmission gate, widened for comparator delay, dropped 17 LSB on P2 as it opened at the decision. Half-size dummies did not help, because most of the channel charge lands on P2 rather than on the low-impedance ramp line. S_C is now one 2 um sg13_hv NMOS with a 2.6 um NMOS dummy on P2, which leaves -0.9 to -1.5 mV over 0.35 to 1.4 V at ss_cold (a short injection deck, run outside signoff). The comparator delay rose by 0.7 ns to 19.3 ns at ss_cold.
+- **The pixel line had not settled when S_R opened.** With 5 uA of line bias, a 0.5 V transfer step slewed 1.5 pF for 150 ns and still moved 10 mV in the cycle after S_R opened, so the sampled signal was 25 mV short of the settled line. The bench line bias is 20 uA. The conversion reader takes the pixel level at the instant S_R opens, because P1 floats from then on and C_S keeps the line's level of that instant.
+- **S_C glitched open as the coarse phase began.** s_c was the OR of sc_load, falling at cycle 20, and coarse, rising at the same edge. As kit cells this gave a short low pulse on S_C, and the transient with the logic as transistors stopped with a time step too small at that edge. sc_load now overlaps cycle 20, the column clears its state only while coarse is low, and a decision registered in cycle 20 still opens S_C at its falling edge.
+- **Start from zero at ss_cold.** With the supplies stepping to 3.0 V and 1.08 V at t = 0, the first time step failed in the ladder's tree. The supplies, references and bias currents of the fixture ramp up over 100 ns, and reset is released at 150 ns.
