@@ -4,7 +4,7 @@
 
 * SUPPLIES
 * The whole converter has no operating point that ngspice finds, so the decks start
-* from zero (uic) and the supplies ramp up in 100 ns.
+* from zero (uic), and every supply, reference and static input ramps up in 100 ns.
 VDDA vdda 0 pwl(0 0 100n {vdda})
 VDD vdd 0 pwl(0 0 100n {vdd})
 VDDR vdda_ramp 0 pwl(0 0 100n {vdda})
@@ -19,13 +19,13 @@ RCLK clk_src clk 50
 VRSTN rstn_src 0 pwl(0 0 150n 0 150.5n {vdd})
 RRSTN rstn_src rst_n 50
 RSTART start_src start 50
-VFT4 ft4 0 {ft4*vdd}
-VFT3 ft3 0 {ft3*vdd}
-VFT2 ft2 0 {ft2*vdd}
-VFT1 ft1 0 {ft1*vdd}
-VFT0 ft0 0 {ft0*vdd}
-VSH1 sh_delay1 0 {sh1*vdd}
-VSH0 sh_delay0 0 {sh0*vdd}
+VFT4 ft4 0 pwl(0 0 100n {ft4*vdd})
+VFT3 ft3 0 pwl(0 0 100n {ft3*vdd})
+VFT2 ft2 0 pwl(0 0 100n {ft2*vdd})
+VFT1 ft1 0 pwl(0 0 100n {ft1*vdd})
+VFT0 ft0 0 pwl(0 0 100n {ft0*vdd})
+VSH1 sh_delay1 0 pwl(0 0 100n {sh1*vdd})
+VSH0 sh_delay0 0 pwl(0 0 100n {sh0*vdd})
 
 * REFERENCES
 VCM1 vcm1_src 0 pwl(0 0 100n 1.3)
@@ -42,7 +42,7 @@ ERT vrt_src 0 line_rst 0 1
 VRTO vrt_off vrt_src pwl(0 {vrt_offset} 11.9u {vrt_offset} 11.925u {vrt_offset_late})
 RRT vrt_off vrt 20
 ERB vrb_src 0 vrt 0 1
-VRBO vrb_src vrb_off 1.0
+VRBO vrb_src vrb_off pwl(0 0 100n 1.0)
 RRB vrb_off vrb 20
 
 * rated ramp load: 3 pF of MIM on each line besides the column
