@@ -1,13 +1,13 @@
 * Bench 4T pixel on its column line, with the line's own bias and load
 .subckt pixel col rs rst_b tx_b pd vrst_pix vdda_pix ipix vss
 
-* floating diffusion, 20 fF keeps gate feedthrough small
-XCFD fd vss cparasitic c=20f
+* floating diffusion, 100 fF with minimum gates keeps their feedthrough below 1 mV
+XCFD fd vss cparasitic c=100f
 
 * Reset and transfer gates are PMOS, active low, so that a 3.3 V drive gives
 * a hard reset at 2.6 V where an NMOS with body effect would not turn on.
-XMRST fd rst_b vrst_pix vdda_pix sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMTX fd tx_b pdx vdda_pix sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMRST fd rst_b vrst_pix vdda_pix sg13_hv_pmos w=0.15u l=0.45u as=0.05p ad=0.05p ps=1u pd=1u
+XMTX fd tx_b pdx vdda_pix sg13_hv_pmos w=0.15u l=0.45u as=0.05p ad=0.05p ps=1u pd=1u
 * photodiode stands in as a level behind 20 kohm; the transfer pulls fd to it
 RPD pd pdx 20k
 XCPD pdx vss cparasitic c=5f

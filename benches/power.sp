@@ -13,7 +13,7 @@ Thoramp column and ramp generator power over one conversion at 20 MHz
 VSTART start_src 0 pwl(0 0 504.75n 0 505n {vdd} 545n {vdd} 545.25n 0)
 VDELTA delta 0 0.5
 
-.option reltol=1e-3
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5
 .save v(vdd) v(vdda) i(vdda) i(vdd) i(vddr) i(vdds) v(valid)
 
 .control

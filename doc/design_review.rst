@@ -41,7 +41,7 @@ is not built yet.
      - An input 1 LSB above a coarse boundary: a slow comparator latches its stale coarse state as the first fine code, 17 LSB low.
      - serious
      - The fine ramp runs from tap 63 back towards the held level, so the fine phase starts deeper in the tripped state; D = 32 k + 15 − j.
-     - dc at every corner converts 513 and 511 LSB (boundary_step_lsb, code_error_lsb); tests/test_seq_rtl.py has a comparator that answers 40 ns late.
+     - dc at every corner converts two inputs meant for 511 and 513 LSB (boundary_step_lsb, code_error_lsb); the bench pixel moves them to about 500 and 503 LSB, so the case across a boundary is still open (signoff/pending, dc_boundary_inputs). tests/test_seq_rtl.py has a comparator that answers 40 ns late.
    * - R6
      - Logic power was 3 to 5 times low, and a sequencer in d_cosim draws nothing from the column supply.
      - serious

@@ -36,8 +36,8 @@ The coarse line holds tap 32 through the fine phase and returns to tap 0 in cycl
 
 ## Characteristics
 
-FIGURES_TABLE
+The measured figures, each with the bench and corner that made it, are in the results table of the README. All are schematic figures. Rows of the specification not built yet (linearity, SNDR, the model, the sequencer flow, the drawn core) and figures not yet met are listed in signoff/pending.
 
 ## Calibration
 
-Foreground calibration (fine-range trim from the fine code span of one coarse step, then the best sh_delay setting) is a production procedure on the timed model, which is not built yet. The transistor benches run at ftrim = 31 and sh_delay = 1, chosen by hand at the typical corner: the fine ramp reaches P2 through C_H at about 0.85 of its step, which puts the needed trim at the top of its range.
+Foreground calibration (fine-range trim from the fine code span of one coarse step, then the best sh_delay setting) is a production procedure on the timed model, which is not built yet. The transistor benches run at ftrim = 31 and sh_delay = 1. The fine ramp reached P2 through C_H at about 0.85 of its step at tt in the debug waveform of one conversion (before S_C was made smaller, which lightens P2), so the trim sits at the top of its range.

@@ -37,5 +37,6 @@ Each entry is a failure met while designing the first transistor-level cut, with
 - **Ladder ends reversed in the fixture.** The offset sources for vrt and vrb were written with their nodes swapped, so vrb sat 1 V above vrt and the first conversions were meaningless. The fixture now places vrb 1.0 V below vrt, and the conversion reader fails when vrt is not above vrb.
 - **S_C's charge moved the held level by 17 mV.** The 6u/12u transmission gate, widened for comparator delay, dropped 17 LSB on P2 as it opened at the decision. Half-size dummies did not help, because most of the channel charge lands on P2 rather than on the low-impedance ramp line. S_C is now one 2 um sg13_hv NMOS with a 2.6 um NMOS dummy on P2, which leaves -0.9 to -1.5 mV over 0.35 to 1.4 V at ss_cold (a short injection deck, run outside signoff). The comparator delay rose by 0.7 ns to 19.3 ns at ss_cold.
 - **The pixel line had not settled when S_R opened.** With 5 uA of line bias, a 0.5 V transfer step slewed 1.5 pF for 150 ns and still moved 10 mV in the cycle after S_R opened, so the sampled signal was 25 mV short of the settled line. The bench line bias is 20 uA. The conversion reader takes the pixel level at the instant S_R opens, because P1 floats from then on and C_S keeps the line's level of that instant.
-- **S_C glitched open as the coarse phase began.** s_c was the OR of sc_load, falling at cycle 20, and coarse, rising at the same edge. As kit cells this gave a short low pulse on S_C, and the transient with the logic as transistors stopped with a time step too small at that edge. sc_load now overlaps cycle 20, the column clears its state only while coarse is low, and a decision registered in cycle 20 still opens S_C at its falling edge.
-- **Start from zero at ss_cold.** With the supplies stepping to 3.0 V and 1.08 V at t = 0, the first time step failed in the ladder's tree. The supplies, references and bias currents of the fixture ramp up over 100 ns, and reset is released at 150 ns.
+- **S_C glitched open as the coarse phase began.** s_c was the OR of sc_load, falling at cycle 20, and coarse, rising at the same edge. As kit cells this can give a short low pulse on S_C, and the transient with the logic as transistors stopped with a time step too small within a cycle of that edge (the glitch is the likely cause; the power run after the fix is the check). sc_load now overlaps cycle 20, the column clears its state only while coarse is low, and a decision registered in cycle 20 still opens S_C at its falling edge.
+- **Start from zero at ss_cold.** With every node at zero and the sources at their final values, the 1.0 V source below vrt put vrb at -1 V at t = 0, and at ss_cold the first time step failed in the coarse ladder (node ct16). Every supply, reference, bias current, static input and that offset source of the fixture now ramps up over 100 ns, and reset is released at 150 ns.
+- **DC boundary inputs miss the boundary (open).** The servo places the signal on a replica pixel whose reset and transfer gates never switch, so the pixel under test carries the gates' feedthrough and any incomplete transfer as an offset that differs at each corner. Three attempts are recorded. With a 20 fF floating diffusion the inputs meant for 511 and 513 LSB sampled at 515 and 517 LSB at tt, both above 512. With 50 fF and the targets moved 1.7 mV down they sampled at 508 and 510. With 100 fF and minimum-width gates the transfer no longer completes in two cycles and they sample at 500 and 503 LSB at tt, 496 and 499 at ss_cold, 498 and 501 at ff_hot. The dc bench therefore still judges the endpoint fit with two inputs near, not across, a coarse boundary; it is listed in signoff/pending.
