@@ -35,23 +35,23 @@ Thoramp is a 10-bit column-parallel two-step single-slope ADC for the column rea
 
 ## Results
 
-Schematic figures (no layout is drawn yet), from two kinds of run: **A** is `signoff run signoff/thoramp.toml` on a clean clone of commit 8166005; **B** is `signoff sim signoff/thoramp.toml BENCH` of one bench on the final tree, for the benches whose bench pixel or options changed after A. The column logic runs as the kit's transistor cells in the power bench and as its RTL through d_cosim in the conversion benches (see signoff/pending).
+Schematic figures (no layout is drawn yet), all from `signoff run signoff/thoramp.toml` in .ci/run on a clean clone of commit 35c2b8d; the reported figures (gain error, ramp power) are read from the same run's bench logs. The column logic runs as the kit's transistor cells in the power bench and as its RTL through d_cosim in the conversion benches (see signoff/pending).
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench, run |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Mid-scale and dark conversion, code error (CDS, offset and gain included) | ≤ 8 LSB at tt | 0.91 | 1.81 | 0.82 | convert, B |
-| Conversion time, start to valid | ≤ 6.0 us | 5.851 | 5.851 | 5.851 | convert, B |
-| DC code error after a two-point endpoint fit | ≤ 3 LSB | 0.43 | 0.89 | 0.72 | dc, B |
-| DC gain error (reported) | | −0.09 % | 0.00 % | −0.26 % | dc, B |
-| Comparator delay, 2 LSB past a coarse step | ≤ 20 ns | 18.58 | 19.30 | 18.58 | cmp_delay, A |
-| Comparator delay, 16 LSB past (project row) | ≤ 17 ns | 8.70 | 9.16 | 8.82 | cmp_delay, A |
-| Untrimmed offset, sigma of 30 fixed-seed samples | ≤ 3 mV | 2.54 | | | offset, A |
-| Input noise, .noise estimate plus kT/C, at 27 C / 85 C | ≤ 300 uV | 260 / 282 | | | noise, A |
-| Column power, logic as kit cells | ≤ 100 uW | POWER_COL | | | power, B |
-| Ramp generator power (reported) | | POWER_RAMP | | | power, B |
-| Coarse / fine buffer phase margin | ≥ 60 deg | 68.8 / 71.2 | 71.9 / 74.8 | 64.2 / 66.4 | rampbuf, A |
-| Coarse step error at 25 ns, rated load (project row) | ≤ 0.5 LSB | 0.006 | 0.077 | 0.026 | rampbuf, A |
-| Code shift, vrt 0.1 V above and below the reset level (project row) | ≤ 2 LSB | 0.65 | | | reset_offset, B |
+| Mid-scale and dark conversion, code error (CDS, offset and gain included) | ≤ 8 LSB at tt | 0.91 | 1.81 | 0.82 | convert |
+| Conversion time, start to valid | ≤ 6.0 us | 5.851 | 5.851 | 5.851 | convert |
+| DC code error after a two-point endpoint fit | ≤ 3 LSB | 0.43 | 0.89 | 0.72 | dc |
+| DC gain error (reported) | | −0.09 % | 0.00 % | −0.26 % | dc |
+| Comparator delay, 2 LSB past a coarse step | ≤ 20 ns | 18.58 | 19.30 | 18.58 | cmp_delay |
+| Comparator delay, 16 LSB past (project row) | ≤ 17 ns | 8.82 | 9.16 | 8.70 | cmp_delay |
+| Untrimmed offset, sigma of 30 fixed-seed samples | ≤ 3 mV | 2.54 | | | offset |
+| Input noise, .noise estimate plus kT/C, at 27 C / 85 C | ≤ 300 uV | 260 / 282 | | | noise |
+| Column power, logic as kit cells | ≤ 100 uW | 80.8 | | | power |
+| Ramp generator power (reported) | | 751 | | | power |
+| Coarse / fine buffer phase margin | ≥ 60 deg | 68.8 / 71.2 | 71.9 / 74.8 | 64.2 / 66.4 | rampbuf |
+| Coarse step error at 25 ns, rated load (project row) | ≤ 0.5 LSB | 0.006 | 0.077 | 0.026 | rampbuf |
+| Code shift, vrt 0.1 V above and below the reset level (project row) | ≤ 2 LSB | 0.65 | | | reset_offset |
 | DNL, INL, missing codes, SNDR, model agreement | | not built | | | model (pending) |
 
 Every row of the specification that is not built yet, and every figure not yet met, is listed with its reason in signoff/pending, which CI prints before the sign-off run.
@@ -66,6 +66,6 @@ make setup convert      # installs the Python packages, builds the sequencer, co
 make test               # pytest, then `signoff run signoff/thoramp.toml`
 ```
 
-`signoff` is the machine's sign-off command and a tool this project needs; it runs the benches at every corner and holds each figure to the specification. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The whole `make test` takes about 35 minutes on 8 cores, most of it the power bench, whose column logic runs as transistors.
+`signoff` is the machine's sign-off command and a tool this project needs; it runs the benches at every corner and holds each figure to the specification. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The whole `make test` took 24 minutes on 8 cores, most of it the power bench, whose column logic runs as transistors.
 
 Where numbers come from: every figure above is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's models and estimated wire and plate loads.
