@@ -1,10 +1,13 @@
 """Codes, ideal codes and timing of the conversions in a whole-column record."""
 
+import os
+import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from .waveform import MeasurementError, crossings, first_crossing, read_bus, signal, value_at
+from .waveform import (MeasurementError, crossings, first_crossing, load_wrdata, read_bus,
+                       signal, value_at)
 
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 FULL_SCALE_CODES = 1024
@@ -80,3 +83,24 @@ def report(items, judged):
             f"ideal {item.ideal:.2f}, code {item.code}, over {int(item.over)}, "
             f"error {item.error:+.2f} LSB, {item.time_us:.3f} us")
     return lines
+
+
+def post(bench, figures, labels=None):
+    """Run as a bench's post script: read BENCH.dat, log every conversion and print the figures.
+
+    The first conversion is a warm-up; the rest are judged. A record that cannot give the
+    figures ends the script with exit code 1.
+    """
+    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."),
+                                                              f"{bench}.dat")
+    try:
+        items = conversions(load_wrdata(path))
+        lines = report(items, range(1, len(items)))
+        if labels:
+            lines = [f"{label}: {line}" for label, line in zip(labels, lines)]
+        print("\n".join(lines))
+        for name, value in figures(items).items():
+            print(f"{name} = {value:.6g}")
+    except MeasurementError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -4,11 +4,8 @@ Run after the deck as `python3 -m thoramp_meas.convert`; the first conversion
 of the record is a warm-up and the rest are judged.
 """
 
-import os
-import sys
-
-from .conversion import conversions, report
-from .waveform import MeasurementError, load_wrdata
+from .conversion import post
+from .waveform import MeasurementError
 
 
 def figures(items):
@@ -22,18 +19,5 @@ def figures(items):
     }
 
 
-def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "convert.dat")
-    items = conversions(load_wrdata(path))
-    for line in report(items, range(1, len(items))):
-        print(line)
-    for name, value in figures(items).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except MeasurementError as error:
-        print(f"convert: {error}", file=sys.stderr)
-        sys.exit(1)
+    post("convert", figures)

@@ -4,12 +4,9 @@ The record holds a warm-up conversion followed by the four DC inputs in the
 order 95 %, 5 %, one code above and one code below a coarse boundary.
 """
 
-import os
-import sys
-
-from .conversion import conversions, report
+from .conversion import post
 from .endpoint import endpoint_fit, gain_error_pct, worst_error
-from .waveform import MeasurementError, load_wrdata
+from .waveform import MeasurementError
 
 ORDER = ["95 %", "5 %", "boundary + 1", "boundary - 1"]
 HIGH, LOW = 0, 1
@@ -29,18 +26,5 @@ def figures(items):
     }
 
 
-def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dc.dat")
-    items = conversions(load_wrdata(path))
-    for name, line in zip(["warm-up"] + ORDER, report(items, range(1, len(items)))):
-        print(f"{name}: {line}")
-    for name, value in figures(items).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except MeasurementError as error:
-        print(f"dc: {error}", file=sys.stderr)
-        sys.exit(1)
+    post("dc", figures, ["warm-up"] + ORDER)

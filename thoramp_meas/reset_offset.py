@@ -1,11 +1,8 @@
 """Figures of the bench that converts one input with vrt off the reset level
 by +0.1 V and then by -0.1 V (after a warm-up conversion)."""
 
-import os
-import sys
-
-from .conversion import conversions, report
-from .waveform import MeasurementError, load_wrdata
+from .conversion import post
+from .waveform import MeasurementError
 
 
 def figures(items):
@@ -19,19 +16,5 @@ def figures(items):
     }
 
 
-def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."),
-                                                      "reset_offset.dat")
-    items = conversions(load_wrdata(path))
-    for line in report(items, [1, 2]):
-        print(line)
-    for name, value in figures(items).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except MeasurementError as error:
-        print(f"reset_offset: {error}", file=sys.stderr)
-        sys.exit(1)
+    post("reset_offset", figures)
