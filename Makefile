@@ -8,6 +8,8 @@ PYTHON ?= python3
 all: seq
 
 -include flow/seq.mk
+-include flow/records.mk
+-include flow/layout.mk
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
