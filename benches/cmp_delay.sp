@@ -1,22 +1,37 @@
 Thoramp comparator chain delay after a coarse ramp step
-* Reset and signal sampling with a real auto-zero, then two coarse steps of
-* 31.25 mV: the first lands od_pre LSB short of the threshold, the second
-* od_post LSB past it. The delay runs from the middle of the second step's
-* edge at the ramp source to comp at vdd/2, so it holds the settling of the
-* ramp line through the buffer's output resistance. A second run repeats it
-* with 16 LSB either side.
+* Reset and signal sampling with a real auto-zero, then coarse steps of
+* 31.25 mV through the real coarse buffer into its rated load: the judged
+* step lands od_post LSB past the threshold, from a level od_pre LSB short.
+* The delay runs from the middle of that step's edge at the buffer input to
+* comp at vdd/2, so it holds the line's own settling. The step lands on tap 1,
+* 16 or 31, with the pixel reset level at the top of its range and vrt at
+* either end of its window around it; delay_ns is the worst of these.
 .include ../spice/column_core.spice
-.include core_fixture.spice
+.include ../spice/ramp_buffer.spice
+.include core_common.spice
 
-.param vsig=0.95 od_pre=30 od_post=2
-.param thr={vrt-(vrst-vsig)}
+.param vrst=1.5 vrt_offset=0 tap=16 od_pre=30 od_post=2
+.param vrt={vrst+vrt_offset}
+.param input={32*tap-od_post}
+.param vsig={vrst-input*lsb}
+.param thr={vrt-input*lsb}
+.param level1={min(thr+od_pre*lsb, vrt)}
+.param level2={min(thr+(od_pre+32)*lsb, vrt)}
 
 * PIXEL: reset level, then the signal after the transfer
 VPIX pix_src 0 pwl(0 {vrst} 450n {vrst} 460n {vsig})
 
-* COARSE RAMP: top tap through reset sampling, then two steps into the threshold
-VRC vrc_src 0 pwl(0 {vrt} 400n {vrt} 401n {thr+(od_pre+32)*lsb}
-+ 800n {thr+(od_pre+32)*lsb} 801n {thr+od_pre*lsb} 850n {thr+od_pre*lsb} 851n {thr-od_post*lsb})
+* COARSE LINE
+* The tap's level reaches the buffer through the tree and string as seen
+* from the tree output (17.5 kohm and its wiring).
+VRC vrc_tap 0 pwl(0 {vrt} 400n {vrt} 401n {level2} 800n {level2} 801n {level1}
++ 850n {level1} 851n {thr-od_post*lsb})
+XRTREE vrc_tap vrc_in 0 rppd w=0.5u l=34.2u
+XCTREE vrc_in 0 cparasitic c=30f
+XBUF vrc_in vrc vrc ibuf vdda 0 ramp_buffer
+IBUF ibuf 0 5u
+XCRC vrc 0 cap_cmim w=44.72u l=44.72u
+XCWC vrc 0 cparasitic c=50f
 VRF vrf_src 0 1.0
 
 * SWITCH CONTROLS
@@ -30,30 +45,59 @@ VSH s_h 0 {vdd}
 VSBW s_bw 0 0
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(comp) v(vrc) v(pix) v(xdut.o1p) v(xdut.o1n)
+.save v(vdd) v(comp) v(vrc) v(vrc_tap) v(pix) v(xdut.o1p) v(xdut.o1n)
 
 .control
 set num_threads=1
+setplot const
 let t_step = 850.5e-9
+let worst = 0
 
-* 2 LSB PAST THE THRESHOLD
-tran 0.1n 950n 0 0.5n
-let level = v(vdd)[0] / 2
-meas tran m_vrt find v(vrc) at=300n
-meas tran m_reset find v(pix) at=300n
-meas tran m_signal find v(pix) at=849n
-let threshold = m_vrt - m_reset + m_signal
-let o1 = v(xdut.o1p) - v(xdut.o1n)
-meas tran m_o1_zero find o1 at=349n
-meas tran m_t_preamp1 when o1=$&m_o1_zero fall=1 td=850n
-meas tran m_t_comp when v(comp)=$&level rise=1 td=850n
-meas tran m_t_ramp when v(vrc)=$&threshold fall=1 td=850n
-let delay_ns = (m_t_comp - t_step) * 1e9
-let preamp1_ns = (m_t_preamp1 - t_step) * 1e9
-let ramp_ns = (m_t_ramp - t_step) * 1e9
-print delay_ns preamp1_ns ramp_ns
+* 2 LSB PAST THE THRESHOLD, EVERY TAP AND WINDOW END
+foreach offset 0 -0.05 0.05
+  foreach position 16 1 31
+    alterparam vrt_offset=$offset
+    alterparam tap=$position
+    reset
+    tran 0.1n 950n 0 0.5n
+    let level = v(vdd)[0] / 2
+    meas tran m_vrt find v(vrc) at=300n
+    meas tran m_reset find v(pix) at=300n
+    meas tran m_signal find v(pix) at=849n
+    let threshold = m_vrt - m_reset + m_signal
+    let o1 = v(xdut.o1p) - v(xdut.o1n)
+    meas tran m_o1_zero find o1 at=349n
+    meas tran m_t_preamp1 when o1=$&m_o1_zero fall=1 td=850n
+    meas tran m_t_comp when v(comp)=$&level rise=1 td=850n
+    meas tran m_t_ramp when v(vrc)=$&threshold fall=1 td=850n
+    let case_ns = (m_t_comp - t_step) * 1e9
+    let case_preamp1_ns = (m_t_preamp1 - t_step) * 1e9
+    let case_ramp_ns = (m_t_ramp - t_step) * 1e9
+    echo "case tap $position vrt_offset $offset: delay $&case_ns ns, PreAmp1 $&case_preamp1_ns ns, line $&case_ramp_ns ns"
+    set case_value = "$&case_ns"
+    set preamp1_value = "$&case_preamp1_ns"
+    set ramp_value = "$&case_ramp_ns"
+    setplot const
+    let case_delay = $case_value
+    if $position = 16
+      if $offset = 0
+        let preamp1_ns = $preamp1_value
+        let ramp_ns = $ramp_value
+        let delay_mid_ns = case_delay
+      end
+    end
+    if case_delay > worst
+      let worst = case_delay
+    end
+  end
+end
+setplot const
+let delay_ns = worst
+print delay_ns delay_mid_ns preamp1_ns ramp_ns
 
-* 16 LSB EITHER SIDE
+* 16 LSB EITHER SIDE AT MID-SCALE
+alterparam vrt_offset=0
+alterparam tap=16
 alterparam od_pre=16
 alterparam od_post=16
 reset
