@@ -34,24 +34,13 @@ XSR p1 sr_hv vcm1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.
 * SAMPLING AND HOLDING CAPACITORS
 XCS p1 p2 cap_cmim w=17.25u l=17.25u $ 0.45 pF for kT/C, top plate on the floating P1
 XCH p2 p3 cap_cmim w=18.2u l=18.2u $ 0.5 pF, bottom plate on P3
-XPCS p2 vss cparasitic c=45f $ C_S bottom plate
-XPCH p3 vss cparasitic c=50f $ C_H bottom plate
-XWP1 p1 vss cparasitic c=5f $ P1 wiring
-XWP2 p2 vss cparasitic c=10f $ P2 wiring to three switches
-XWP3 p3 vss cparasitic c=5f $ P3 wiring
 
 * PREAMP1 AND OUTPUT OFFSET STORAGE
 XPA1 p1 vcm1 o1p o1n ibias vdda vss preamp1
-XCDP i2p o1n cap_cmim w=18.2u l=18.2u $ 0.5 pF a side, kT/C and the C_D divider
-XCDN i2n o1p cap_cmim w=18.2u l=18.2u $ matched to XCDP
-XPCDP o1n vss cparasitic c=50f $ C_D bottom plate on the driven side
-XPCDN o1p vss cparasitic c=50f $ C_D bottom plate on the driven side
-XWO1P o1p vss cparasitic c=5f $ wiring
-XWO1N o1n vss cparasitic c=5f $ wiring
+XCDP i2p o1n cap_cmim w=9.6u l=34.46u $ 0.5 pF a side, kT/C and the C_D divider; narrow, so the two sit side by side in the column
+XCDN i2n o1p cap_cmim w=9.6u l=34.46u $ matched to XCDP
 XSAP i2p sa_hv vcm2 vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 30 kOhm, auto-zero pole near 5 MHz with PreAmp1; hv NMOS because the kit's lv PMOS switch reads excess noise
 XSAN i2n sa_hv vcm2 vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ matched to XSAP
-XWI2P i2p vss cparasitic c=3f $ wiring
-XWI2N i2n vss cparasitic c=3f $ wiring
 
 * PREAMP2 AND BANDWIDTH LIMIT
 * S_BW loads both PreAmp2 and PreAmp3 during the fine phase. Two poles near
@@ -64,8 +53,6 @@ XRBP bwp bw_hvb vcm2 vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd
 XRBN bwn bw_hvb vcm2 vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ matched to XRBP
 XCBP vss bwp vss vss sg13_lv_nmos w=12u l=5u ng=2 as=2.04p ad=1.14p ps=16.7u pd=6.76u $ 0.74 pF in inversion, pole near 5 MHz with the 40 kOhm load
 XCBN vss bwn vss vss sg13_lv_nmos w=12u l=5u ng=2 as=2.04p ad=1.14p ps=16.7u pd=6.76u $ matched to XCBP
-XWO2P o2p vss cparasitic c=5f $ wiring
-XWO2N o2n vss cparasitic c=5f $ wiring
 
 * PREAMP3 AND OUTPUT STAGE
 XPA3 o2p o2n o3p o3n vbn vdd vss preamp3
@@ -75,9 +62,6 @@ XRB3P bw3p bw_hvb vcm2 vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u 
 XRB3N bw3n bw_hvb vcm2 vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ matched to XRB3P
 XCB3P vss bw3p vss vss sg13_lv_nmos w=6u l=5u ng=2 as=1.02p ad=0.57p ps=8.68u pd=3.76u $ 0.37 pF, second pole near 5 MHz with the 80 kOhm load
 XCB3N vss bw3n vss vss sg13_lv_nmos w=6u l=5u ng=2 as=1.02p ad=0.57p ps=8.68u pd=3.76u $ matched to XCB3P
-XWO3P o3p vss cparasitic c=4f $ wiring
-XWO3N o3n vss cparasitic c=4f $ wiring
 XOUT o3p o3n comp vbn vdd vss cmp_out
-XWCMP comp vss cparasitic c=3f $ wiring to the register
 .ends column_core
 

@@ -40,3 +40,15 @@ Each entry is a failure met while designing the first transistor-level cut, with
 - **S_C glitched open as the coarse phase began.** s_c was the OR of sc_load, falling at cycle 20, and coarse, rising at the same edge. As kit cells this can give a short low pulse on S_C, and the transient with the logic as transistors stopped with a time step too small within a cycle of that edge (the glitch is the likely cause; the power run after the fix is the check). sc_load now overlaps cycle 20, the column clears its state only while coarse is low, and a decision registered in cycle 20 still opens S_C at its falling edge.
 - **Start from zero at ss_cold.** With every node at zero and the sources at their final values, the 1.0 V source below vrt put vrb at -1 V at t = 0, and at ss_cold the first time step failed in the coarse ladder (node ct16). Every supply, reference, bias current, static input and that offset source of the fixture now ramps up over 100 ns, and reset is released at 150 ns.
 - **DC boundary inputs miss the boundary (open).** The servo places the signal on a replica pixel whose reset and transfer gates never switch, so the pixel under test carries the gates' feedthrough and any incomplete transfer as an offset that differs at each corner. Three attempts are recorded. With a 20 fF floating diffusion the inputs meant for 511 and 513 LSB sampled at 515 and 517 LSB at tt, both above 512. With 50 fF and the targets moved 1.7 mV down they sampled at 508 and 510. With 100 fF and minimum-width gates the transfer no longer completes in two cycles and they sample at 500 and 503 LSB at tt, 496 and 499 at ss_cold, 498 and 501 at ff_hot. The dc bench therefore still judges the endpoint fit with two inputs near, not across, a coarse boundary; it is listed in signoff/pending.
+
+## Corners, crossings and the review of the built circuit
+
+- **The comparator delay row was met only at one tap and one reset level.** cmp_delay stepped the coarse line onto one mid-scale level through a fixed 770 ohm stand-in for the buffer, with the reset level on vrt. Run through the real coarse buffer (with 17.5 kohm of tree and string ahead of it), with the reset level at 1.5 V and vrt at either end of a ±50 mV window, and stepping onto taps 1, 16 and 31, the worst case read 21.4 ns at tt and 23.4 ns at ss_cold with S_C at 2 um, and 26.2 ns at the slow, hot, low-supply crossing with S_C at 4 um. The bench now judges the worst of those nine cases. Tap 31 is the worst at every corner, because the line settles slowest near vrb; a vrt 50 mV off the reset level costs about 1 ns at ss_cold and 2 ns at the slow-hot crossing, because PreAmp1 then decides with its tail split unevenly.
+- **What each stage's current buys.** Measured with cmp_delay at ss_cold (worst of the nine cases, schematic), one change at a time from S_C at 4 um:
+  - PreAmp1 tail 8 to 12 uA: 1.5 ns faster, for 13 uW more.
+  - PreAmp2 tail 18 to 25 uA: no change. 18 to 12.4 uA, with its loads scaled to the same drop: about 0.6 ns slower for 7 uW less. 18 to 10 uA (with PreAmp1 at 12 uA): 1.6 ns slower.
+  - PreAmp3 tail 9 to 6 uA: about 1.7 ns slower; 9 to 4.5 uA: 4.4 ns slower.
+  - S_C from 2 to 4 um: 0.7 ns faster at mid-scale and 1.1 ns at tap 1.
+  PreAmp2 sits near the knee of its curve, and PreAmp3 and PreAmp1 are where current pays. The line's own settling (8 to 11 ns of the total) is bought in the shared coarse buffer.
+- **A wider S_C moved the held level.** Going from 2 to 4 um with the dummy at 1.3 times left -5.1 to -1.5 mV on P2 over 0.55 to 1.45 V at tt. The slope over the range is set by S_C itself and does not change with the dummy, which only shifts the level, so the dummy went to 1.6 times S_C (6.4 um): -1.3 to +2.6 mV at tt, -0.8 to +3.6 mV at ss_cold and -1.9 to +1.5 mV at ff_hot (a short deck holding the line at 0.55, 1.0 and 1.45 V while S_C opens, run with `signoff sim` outside the configuration). The slope is gain error (about 0.4 %), and the bow of up to 0.8 mV at mid-scale is within the dc row's 3 LSB.
+- **The droop bench first read 100 LSB.** It measured from before the signal sample, with the coarse line 100 mV from the threshold, so PreAmp2's inputs carried the amplified input, not droop. It now measures from after S_C closes, with the line 10 LSB from the threshold: 0.005 LSB at tt and 0.019 LSB at ff_hot.
