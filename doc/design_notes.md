@@ -52,3 +52,18 @@ Each entry is a failure met while designing the first transistor-level cut, with
   PreAmp2 sits near the knee of its curve, and PreAmp3 and PreAmp1 are where current pays. The line's own settling (8 to 11 ns of the total) is bought in the shared coarse buffer.
 - **A wider S_C moved the held level.** Going from 2 to 4 um with the dummy at 1.3 times left -5.1 to -1.5 mV on P2 over 0.55 to 1.45 V at tt. The slope over the range is set by S_C itself and does not change with the dummy, which only shifts the level, so the dummy went to 1.6 times S_C (6.4 um): -1.3 to +2.6 mV at tt, -0.8 to +3.6 mV at ss_cold and -1.9 to +1.5 mV at ff_hot (a short deck holding the line at 0.55, 1.0 and 1.45 V while S_C opens, run with `signoff sim` outside the configuration). The slope is gain error (about 0.4 %), and the bow of up to 0.8 mV at mid-scale is within the dc row's 3 LSB.
 - **The droop bench first read 100 LSB.** It measured from before the signal sample, with the coarse line 100 mV from the threshold, so PreAmp2's inputs carried the amplified input, not droop. It now measures from after S_C closes, with the line 10 LSB from the threshold: 0.005 LSB at tt and 0.019 LSB at ff_hot.
+
+## Drawn column core
+
+The core is drawn by layout/column_core.py (`make layout`), 24.1 um by 493 um. Figures below are from its extraction (capacitance only) in `signoff run signoff/thoramp_core.toml`.
+
+- **Short between comp and vdd.** Some of the kit's lv PMOS PCells carry a Metal1 strip twice, and the script's stubs took the second copy as the other terminal, which swapped source and drain. Overlapping strips are dropped before terminals are assigned.
+- **Off-grid shapes.** MIM tabs of 0.25 by 17.25 um fell off the 5 nm grid, which failed DRC and made Magic snap shapes. Every coordinate is snapped to 5 nm.
+- **The first cut read 45 ns against 17.6 ns on the schematic.** A 40 um device field gave long parallel lines, and the two halves of each pair ran side by side (28 fF between o2p and o2n, 28 fF on the output stage's x node). The field is now 22.5 um, rows are pushed to one edge, tracks run over the devices, every signal net has a free slot beside it, and the two halves of a pair sit at least three tracks apart. That brought the delay to about 18 ns at tt.
+- **Tail fingers drawn 8 um wide instead of 2 um.** The mirror ratios moved, PreAmp3's swing rose 25 % and it recovered later. Fingers are drawn as in the schematic, and PreAmp2's 16-finger tail as two halves of eight.
+- **PreAmp1's tail coupled to bw_hvb.** Its track ran 115 um beside the S_BW gate line (17 fF). The tail transistor sits beside the pair, and its net is kept clear like the signal nets.
+- **Guard rings on every row cost 0.7 ns** through the extra height. Rings stay on the three pair rows. A ring needs a contact within 6 um everywhere (LU.d), placed between the stubs, which needs 0.8 um gaps between devices.
+- **Two track orders made it 1 to 3 ns slower.** Quiet static nets beside the signal nets add load, and giving signal nets the nearest tracks first put pair halves side by side. Neither is used.
+- **A 16.5 um wide version** (C_D 5.6 by 58.9 um, C_S and C_H 13 um wide, pairs in two common-centroid rows) passed DRC and LVS but read 2.5 ns slower at tt, so the 24.1 um core is kept and the column pitch row (10 um, a stretch row) is missed.
+- **The schematic's load estimates were far off.** The estimated plate loads of C_S, C_H and C_D were 45 to 50 fF; extraction gives 8 to 11 fF to vss on those nodes, because the MIM's bottom plate is Metal5. P1 was estimated at 5 fF and extracts 18 fF, and the output stage's inner nodes, which had no estimate, extract 4 to 8 fF each. The schematic has lost its estimates, and every bench simulates the extraction.
+- **klayout -r exits with 0 after `sys.exit("text")`.** The script prints its error and calls `sys.exit(1)`, so make sees the failure.
