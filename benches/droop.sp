@@ -1,10 +1,14 @@
 Thoramp droop of PreAmp2's floating inputs over one conversion
 * After the auto-zero, PreAmp2's inputs float behind C_D for the rest of the
-* conversion while gate tunnelling and switch junctions leak. The pixel and
-* the coarse line hold still, so any change of the differential voltage on
-* the two inputs from 100 ns after S_A opens to 5.8 us later is droop. A 4 mV
-* step on the coarse line at the end gives the gain from the column input to
-* those nodes, so the droop is referred to the input in LSB.
+* conversion while gate tunnelling and switch junctions leak. A bright input
+* keeps the coarse line far above the threshold for most of the coarse phase,
+* so PreAmp1 sits fully steered and its outputs carry PreAmp2's inputs away
+* from vcm2: the line sits 990 LSB above the threshold for 31 cycles, then
+* holds 10 LSB above it. Any change of the differential voltage on the two
+* inputs between the two times the line is 10 LSB above the threshold, over
+* the 5.35 us to the end of the fine phase, is droop. A 4 mV step on the
+* coarse line at the end gives the gain from the column input to those
+* nodes, so the droop is referred to the input in LSB.
 .include ../spice/column_core.spice
 .include core_fixture.spice
 
@@ -13,8 +17,9 @@ Thoramp droop of PreAmp2's floating inputs over one conversion
 * PIXEL: reset level, then the signal after the transfer
 VPIX pix_src 0 pwl(0 {vrst} 450n {vrst} 460n {vsig})
 
-* COARSE LINE: top tap through reset sampling, then near the threshold, then the gain step
-VRC vrc_src 0 pwl(0 {vrt} 400n {vrt} 401n {vsig+10*lsb} 6250n {vsig+10*lsb} 6251n {vsig+14*lsb})
+* COARSE LINE: top tap through reset sampling, near the threshold, far above it, near it again, the gain step
+VRC vrc_src 0 pwl(0 {vrt} 400n {vrt} 401n {vsig+10*lsb} 950n {vsig+10*lsb} 951n {vsig+990*lsb}
++ 2500n {vsig+990*lsb} 2501n {vsig+10*lsb} 6250n {vsig+10*lsb} 6251n {vsig+14*lsb})
 VRF vrf_src 0 1.0
 
 * SWITCH CONTROLS

@@ -6,9 +6,21 @@ Thoramp input-referred noise of the column
 * noise frozen on the two C_D when S_A opens comes from a second .noise in
 * the auto-zero configuration (PreAmp1, S_A and the vcm2 line, so it holds
 * the kT/C of C_D). kT/C of C_S (reset and signal samples) and of C_H is
-* added from the drawn values. Noise below 25 kHz is removed by the auto-zero
-* and correlated double sampling a few microseconds apart, and is left out.
+* added with both capacitors read from ac currents in the netlist. Noise below
+* 25 kHz is removed by the auto-zero and correlated double sampling a few
+* microseconds apart, and is left out.
+*
+* The ramp lines' own noise comes from a second column on the real ramp
+* generator with the rated line loads. S_C holds the coarse line on P2 at the
+* decision (tap 16), and the auto-zero samples it at the top tap through the
+* C_D charge; the fine line reaches the chain through C_H in the fine phase.
+* Each line spectrum is taken by .noise at the line, times the line-to-P2
+* transfer from an ac run, so the column's own switch noise (its kT/C) stays
+* out of these terms. A line sample counts against another sample of the
+* same line up to dt_line apart, so the spectra carry the first-order
+* high-pass 2x^2/(1 + 2x^2), x = pi f dt_line, the smooth form of 2 sin^2(x).
 .include ../spice/column_core.spice
+.include ../spice/ramp_gen.spice
 .include core_fixture.spice
 
 .param vsig=0.95
@@ -33,6 +45,63 @@ RBP2 xdut.p2 vrc 1g noisy=0
 RBIP xdut.i2p vcm2 1g noisy=0
 RBIN xdut.i2n vcm2 1g noisy=0
 
+* RAMP GENERATOR WITH A SECOND COLUMN
+* coarse tap 16 (Gray 24) or tap 0, fine rest tap 48 (Gray 40); ILINE and
+* IFINE are ac probes on the lines and carry no DC
+VDDR vdda_ramp 0 {vdda}
+VDDS vdd_seq 0 {vdd}
+VRT vrt_src 0 1.5
+VRB vrb_src 0 0.5
+RRT vrt_src vrt_g 10
+RRB vrb_src vrb_g 10
+IRAMP iramp 0 10u
+RIRAMP iramp 0 100meg
+VCG4 cg4_src 0 {vdd}
+VCG3 cg3_src 0 {vdd}
+VFG fg_src 0 {vdd}
+RCG5 0 cg5 1k
+RCG4 cg4_src cg4 1k
+RCG3 cg3_src cg3 1k
+RCG2 0 cg2 1k
+RCG1 0 cg1 1k
+RCG0 0 cg0 1k
+RFG5 fg_src fg5 1k
+RFG4 0 fg4 1k
+RFG3 fg_src fg3 1k
+RFG2 0 fg2 1k
+RFG1 0 fg1 1k
+RFG0 0 fg0 1k
+RFT4 vdd_seq ft4 1k
+RFT3 0 ft3 1k
+RFT2 0 ft2 1k
+RFT1 0 ft1 1k
+RFT0 0 ft0 1k
+XRG vrt_g vrb_g cg5 cg4 cg3 cg2 cg1 cg0 fg5 fg4 fg3 fg2 fg1 fg0 ft4 ft3 ft2 ft1 ft0
++ vrc_g vrf_g iramp vdd_seq vdda_ramp 0 ramp_gen
+XCLC vrc_g 0 cap_cmim w=44.72u l=44.72u
+XCWC vrc_g 0 cparasitic c=50f
+XCLF vrf_g 0 cap_cmim w=44.72u l=44.72u
+XCWF vrf_g 0 cparasitic c=50f
+ILINE 0 vrc_g dc 0 ac 0
+IFINE 0 vrf_g dc 0 ac 0
+VPIXG pixg_src 0 1.0
+RPIXG pixg_src pixg 10k
+XCPIXG pixg 0 cparasitic c=1p
+VLSS l_s 0 0
+VLSR l_r 0 0
+VLSC l_c 0 {vdd}
+VLSA l_a 0 0
+VLSH l_h 0 {vdd}
+VLSBW l_bw 0 0
+XLC pixg vrc_g vrf_g vcm1 vcm2 ibias_g l_s l_r l_c l_h l_a l_bw comp_g vdda vdd 0 column_core
+XCCOMPG comp_g 0 cparasitic c=5f
+IBIASG ibias_g 0 1u
+RIBIASG ibias_g 0 100meg
+RBLP1 xlc.p1 vcm1 1g noisy=0
+RBLP2 xlc.p2 vrc_g 1g noisy=0
+RBLIP xlc.i2p vcm2 1g noisy=0
+RBLIN xlc.i2n vcm2 1g noisy=0
+
 * MODEL CHECKS
 * An rppd resistor and a fully-on hv switch, each alone into 1 pF, must give
 * kT/C in .noise; a silent or negative model would read low.
@@ -53,9 +122,11 @@ set num_threads=1
 let flow = 25e3
 let fhigh = 10e9
 let boltzmann = 1.380649e-23
-let c_s = 0.449e-12
-let c_h = 0.4997e-12
 let c_d = 0.4997e-12
+* S_A opens in cycle 9, the last coarse decision comes in cycle 51 and the
+* last fine decision in cycle 115
+let dt_line = 2.1e-6
+let dt_fine = 4.8e-6
 
 * GAINS IN THE FINE PHASE
 op
@@ -105,14 +176,94 @@ setplot const
 let chain_uv = $chain_value
 let autozero_uv = $autozero_value
 
+* C_S AND C_H FROM THE NETLIST
+* S_R and S_C closed hold P1 and P2 near ac ground. The current that C_S
+* carries from P2 into vcm1, and that C_H carries from P3 into the coarse
+* source, over the voltage across each, gives the capacitance.
+alter vsa dc = 0
+alter vsr dc = $&vdd_v
+alter vsh dc = $&vdd_v
+alter vrc ac = 1
+alter vrf ac = 0
+ac lin 1 1e5 1e5
+let cs_value = mag(i(vcm1) / (v(xdut.p2) - v(xdut.p1))) / (2 * pi * 1e5)
+set cs_value = "$&cs_value"
+alter vrc ac = 0
+alter vrf ac = 1
+ac lin 1 1e5 1e5
+let ch_value = mag(i(vrc) / (v(xdut.p3) - v(xdut.p2))) / (2 * pi * 1e5)
+set ch_value = "$&ch_value"
+alter vrf ac = 0
+
+* COARSE LINE HELD ON P2 AT TAP 16
+alter iline ac = 1
+noise v(vrc_g) iline dec 50 $&flow $&fhigh
+setplot previous
+set line_plot = $curplot
+ac dec 50 $&flow $&fhigh
+let f = real(frequency)
+let x = pi * f * dt_line
+let n = length(f)
+let y = {$line_plot}.onoise_spectrum^2 * mag(v(xlc.p2) / v(vrc_g))^2 * 2 * x^2 / (1 + 2 * x^2)
+let held_value = sqrt(mean((y[1,n-1] + y[0,n-2]) * (f[1,n-1] - f[0,n-2])) * (n - 1) / 2) * 1e6
+set held_value = "$&held_value"
+
+* COARSE LINE SAMPLED BY THE AUTO-ZERO AT TAP 0
+alter vcg4 dc = 0
+alter vcg3 dc = 0
+alter vlsa dc = $&vdd_v
+noise v(vrc_g) iline dec 50 $&flow $&fhigh
+setplot previous
+set line_plot = $curplot
+ac dec 50 $&flow $&fhigh
+let f = real(frequency)
+let x = pi * f * dt_line
+let n = length(f)
+let h = ((v(xlc.i2p) - v(xlc.i2n)) / cdiv + v(xlc.o1p) - v(xlc.o1n)) / (a1 * alpha * v(vrc_g))
+let y = {$line_plot}.onoise_spectrum^2 * mag(h)^2 * 2 * x^2 / (1 + 2 * x^2)
+let az_line_value = sqrt(mean((y[1,n-1] + y[0,n-2]) * (f[1,n-1] - f[0,n-2])) * (n - 1) / 2) * 1e6
+set az_line_value = "$&az_line_value"
+
+* FINE LINE THROUGH C_H IN THE FINE PHASE
+alter vcg4 dc = $&vdd_v
+alter vcg3 dc = $&vdd_v
+alter vlsa dc = 0
+alter vlsc dc = 0
+alter vlsbw dc = $&vdd_v
+alter iline ac = 0
+alter ifine ac = 1
+noise v(vrf_g) ifine dec 50 $&flow $&fhigh
+setplot previous
+set line_plot = $curplot
+ac dec 50 $&flow $&fhigh
+let f = real(frequency)
+let x = pi * f * dt_fine
+let n = length(f)
+let h = v(xlc.xout.x) / (gchain * v(vrf_g))
+let y = {$line_plot}.onoise_spectrum^2 * mag(h)^2 * 2 * x^2 / (1 + 2 * x^2)
+let fine_line_value = sqrt(mean((y[1,n-1] + y[0,n-2]) * (f[1,n-1] - f[0,n-2])) * (n - 1) / 2) * 1e6
+set fine_line_value = "$&fine_line_value"
+alter ifine ac = 0
+
+setplot const
+let c_s = $cs_value
+let c_h = $ch_value
+let held_line_uv = $held_value
+let autozero_line_uv = $az_line_value
+let fine_line_uv = $fine_line_value
+
 * KT/C OF THE SAMPLING AND HOLDING CAPACITORS
 let ktc_cs_uv = sqrt(2 * kt / (alpha * c_s)) * 1e6
 let ktc_ch_uv = sqrt(kt / c_h) * 1e6
 let ktc_uv = sqrt(ktc_cs_uv^2 + ktc_ch_uv^2)
 let ktc_cd_uv = sqrt(2 * kt / (cdiv * c_d)) / (a1 * alpha) * 1e6
 
-let input_noise_uv = sqrt(chain_uv^2 + ktc_uv^2 + autozero_uv^2)
-print chain_uv ktc_uv autozero_uv ktc_cd_uv input_noise_uv
+let line_uv = sqrt(held_line_uv^2 + autozero_line_uv^2 + fine_line_uv^2)
+let input_noise_uv = sqrt(chain_uv^2 + ktc_uv^2 + autozero_uv^2 + line_uv^2)
+let c_s_ff = c_s * 1e15
+let c_h_ff = c_h * 1e15
+print c_s_ff c_h_ff
+print chain_uv ktc_uv autozero_uv ktc_cd_uv held_line_uv autozero_line_uv fine_line_uv line_uv input_noise_uv
 
 * MODEL CHECKS, AS A FRACTION OF KT/C
 alter vrc ac = 0

@@ -13,7 +13,10 @@ Thoramp column and ramp generator power over one conversion at 20 MHz
 VSTART start_src 0 pwl(0 0 504.75n 0 505n {vdd} 545n {vdd} 545.25n 0)
 VDELTA delta 0 0.5
 
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5
+* With the logic as transistors the step control stalled at 2.37 us, where S_C
+* opens at the decision. 10 Tohm from every node to ground lets it through; behind
+* it the floating nodes (P1, PreAmp2's inputs) discharge with a time constant of seconds.
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e13
 .save v(vdd) v(vdda) i(vdda) i(vdd) i(vddr) i(vdds) v(valid)
 
 .control

@@ -24,9 +24,9 @@ XLSB s_bw bw_hv bw_hvb vdd vdda vss level_shift
 XSSN pix ss_hv p2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pixel line settles in 100 ns
 XSSP pix ss_hvb p2 vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the 1.5 V end
 * S_C is a lone NMOS with a dummy on P2: a transmission gate and half-size dummies
-* left a 7 mV step on the held level, this pair leaves a few mV, linear in the tap.
+* left a 7 mV step on the held level, this pair leaves a few mV with a bow of under 1 LSB over the taps.
 XSCN vrc sc_hv p2 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4u: near 1 V of drive at tap 1 at ss_cold with vrt 50 mV high, 1.1 ns off that delay
-XSCND p2 sc_hvb p2 vss sg13_hv_nmos w=6.4u l=0.45u as=2.18p ad=2.18p ps=13.5u pd=13.5u $ 1.6 times XSCN puts the mid-scale step near zero at tt; most of the channel charge of XSCN lands on P2
+XSCND p2 sc_hvb p2 vss sg13_hv_nmos w=6.4u l=0.45u as=2.18p ad=2.18p ps=13.5u pd=13.5u $ 1.6 times XSCN; the dummy turns on 1.3 ns before XSCN is off, so about 3 mV still lands on P2 at mid-scale
 XSHN vrf sh_hv p3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fine ramp moves 1 LSB a cycle
 XSHP vrf sh_hvb p3 vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the 1.5 V end
 XSR p1 sr_hv vcm1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 V of gate drive at vcm1, injection cancels in CDS

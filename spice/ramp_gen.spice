@@ -1,5 +1,6 @@
 .include ramp_ladder.spice
 .include ramp_buffer.spice
+.include fine_buffer.spice
 .include level_shift.spice
 
 .subckt ramp_gen vrt vrb cg5 cg4 cg3 cg2 cg1 cg0 fg5 fg4 fg3 fg2 fg1 fg0 ft4 ft3 ft2 ft1 ft0
@@ -36,5 +37,5 @@ XLAD vrt vrb c5 c4 c3 c2 c1 c0 c5b c4b c3b c2b c1b c0b
 * BUFFERS
 * iramp: 10 uA drawn out of the pin, 5 uA for each buffer's bias diode
 XBC vc vrc vrc iramp vdda_ramp vss ramp_buffer
-XBF vf vrf vrf iramp vdda_ramp vss ramp_buffer
+XBF vf vrf vrf iramp vdda_ramp vss fine_buffer
 .ends ramp_gen

@@ -2,43 +2,44 @@
 + f5 f4 f3 f2 f1 f0 f5b f4b f3b f2b f1b f0b t4 t3 t2 t1 t0 vc vf vss
 
 * COARSE STRING
-* 12 um2 units for 0.5% sigma, 810 ohm, 38 uA through the string
-XRC1 vrt ct1 vss rppd w=2u l=6u
-XRC2 ct1 ct2 vss rppd w=2u l=6u
-XRC3 ct2 ct3 vss rppd w=2u l=6u
-XRC4 ct3 ct4 vss rppd w=2u l=6u
-XRC5 ct4 ct5 vss rppd w=2u l=6u
-XRC6 ct5 ct6 vss rppd w=2u l=6u
-XRC7 ct6 ct7 vss rppd w=2u l=6u
-XRC8 ct7 ct8 vss rppd w=2u l=6u
-XRC9 ct8 ct9 vss rppd w=2u l=6u
-XRC10 ct9 ct10 vss rppd w=2u l=6u
-XRC11 ct10 ct11 vss rppd w=2u l=6u
-XRC12 ct11 ct12 vss rppd w=2u l=6u
-XRC13 ct12 ct13 vss rppd w=2u l=6u
-XRC14 ct13 ct14 vss rppd w=2u l=6u
-XRC15 ct14 ct15 vss rppd w=2u l=6u
-XRC16 ct15 ct16 vss rppd w=2u l=6u
-XRC17 ct16 ct17 vss rppd w=2u l=6u
-XRC18 ct17 ct18 vss rppd w=2u l=6u
-XRC19 ct18 ct19 vss rppd w=2u l=6u
-XRC20 ct19 ct20 vss rppd w=2u l=6u
-XRC21 ct20 ct21 vss rppd w=2u l=6u
-XRC22 ct21 ct22 vss rppd w=2u l=6u
-XRC23 ct22 ct23 vss rppd w=2u l=6u
-XRC24 ct23 ct24 vss rppd w=2u l=6u
-XRC25 ct24 ct25 vss rppd w=2u l=6u
-XRC26 ct25 ct26 vss rppd w=2u l=6u
-XRC27 ct26 ct27 vss rppd w=2u l=6u
-XRC28 ct27 ct28 vss rppd w=2u l=6u
-XRC29 ct28 ct29 vss rppd w=2u l=6u
-XRC30 ct29 ct30 vss rppd w=2u l=6u
-XRC31 ct30 ct31 vss rppd w=2u l=6u
-XRC32 ct31 vrb vss rppd w=2u l=6u
+* 48 um2 units, 203 ohm: 1.6 kohm at mid-scale for the held line noise, 154 uA from vrt
+XRC1 vrt ct1 vss rppd w=8u l=6u
+XRC2 ct1 ct2 vss rppd w=8u l=6u
+XRC3 ct2 ct3 vss rppd w=8u l=6u
+XRC4 ct3 ct4 vss rppd w=8u l=6u
+XRC5 ct4 ct5 vss rppd w=8u l=6u
+XRC6 ct5 ct6 vss rppd w=8u l=6u
+XRC7 ct6 ct7 vss rppd w=8u l=6u
+XRC8 ct7 ct8 vss rppd w=8u l=6u
+XRC9 ct8 ct9 vss rppd w=8u l=6u
+XRC10 ct9 ct10 vss rppd w=8u l=6u
+XRC11 ct10 ct11 vss rppd w=8u l=6u
+XRC12 ct11 ct12 vss rppd w=8u l=6u
+XRC13 ct12 ct13 vss rppd w=8u l=6u
+XRC14 ct13 ct14 vss rppd w=8u l=6u
+XRC15 ct14 ct15 vss rppd w=8u l=6u
+XRC16 ct15 ct16 vss rppd w=8u l=6u
+XRC17 ct16 ct17 vss rppd w=8u l=6u
+XRC18 ct17 ct18 vss rppd w=8u l=6u
+XRC19 ct18 ct19 vss rppd w=8u l=6u
+XRC20 ct19 ct20 vss rppd w=8u l=6u
+XRC21 ct20 ct21 vss rppd w=8u l=6u
+XRC22 ct21 ct22 vss rppd w=8u l=6u
+XRC23 ct22 ct23 vss rppd w=8u l=6u
+XRC24 ct23 ct24 vss rppd w=8u l=6u
+XRC25 ct24 ct25 vss rppd w=8u l=6u
+XRC26 ct25 ct26 vss rppd w=8u l=6u
+XRC27 ct26 ct27 vss rppd w=8u l=6u
+XRC28 ct27 ct28 vss rppd w=8u l=6u
+XRC29 ct28 ct29 vss rppd w=8u l=6u
+XRC30 ct29 ct30 vss rppd w=8u l=6u
+XRC31 ct30 ct31 vss rppd w=8u l=6u
+XRC32 ct31 vrb vss rppd w=8u l=6u
 
 * FINE STRING
-* 63 units of 203 ohm are 63/1024 of the string with ftrim = 0; the window sits near vrt - 0.5 V
-XRFT vrt ft0 vss rppd w=1u l=380.25u
+* 63 units of 203 ohm; the string's total sets the step, from 1.05 LSB at ftrim = 0
+* to 1.29 LSB at ftrim = 31, and the window sits near vrt - 0.5 V
+XRFT vrt ft0 vss rppd w=1u l=337.95u
 XRF1 ft0 ft1 vss rppd w=8u l=6u
 XRF2 ft1 ft2 vss rppd w=8u l=6u
 XRF3 ft2 ft3 vss rppd w=8u l=6u
@@ -102,9 +103,9 @@ XRF60 ft59 ft60 vss rppd w=8u l=6u
 XRF61 ft60 ft61 vss rppd w=8u l=6u
 XRF62 ft61 ft62 vss rppd w=8u l=6u
 XRF63 ft62 ft63 vss rppd w=8u l=6u
-XRFB ft63 tr5 vss rppd w=1u l=268.5u
+XRFB ft63 tr5 vss rppd w=1u l=238.68u
 
-* Tree switching kicks charge into the string, whose 50 kohm common mode
+* Tree switching kicks charge into the string, whose 40 kohm common mode
 * would take tens of ns to recover. The ends are bypassed to vrt and vrb to
 * keep a 1 LSB step clean at mid-step.
 XCDT ft0 vrt cap_cmim w=36.5u l=36.5u $ 2 pF
@@ -113,18 +114,19 @@ XCPDT ft0 vss cparasitic c=10f
 XCPDB ft63 vss cparasitic c=10f
 
 * FINE RANGE TRIM
-* Binary segments shorted by ftrim; each is longer than its nominal weight by the
-* switch's on-resistance so that ftrim = 31 gives 1.155 LSB a step
-XRT4 tr5 tr4 vss rppd w=1u l=56.51u
-XMT4 tr5 t4 tr4 vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XRT3 tr4 tr3 vss rppd w=1u l=28.42u
-XMT3 tr4 t3 tr3 vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XRT2 tr3 tr2 vss rppd w=1u l=14.365u
-XMT2 tr3 t2 tr2 vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XRT1 tr2 tr1 vss rppd w=1u l=7.325u
-XMT1 tr2 t1 tr1 vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XRT0 tr1 vrb vss rppd w=1u l=3.78u
-XMT0 tr1 t0 vrb vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+* Binary segments of 1191 ohm a code, each shorted by a 20 um switch of about 85 ohm
+* and made longer by that switch's on-resistance. Wide switches keep their spread
+* over corners below 6 % of a code at the carry into the top bit.
+XRT4 tr5 tr4 vss rppd w=1u l=74.22u
+XMT4 tr5 t4 tr4 vss sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+XRT3 tr4 tr3 vss rppd w=1u l=37.14u
+XMT3 tr4 t3 tr3 vss sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+XRT2 tr3 tr2 vss rppd w=1u l=18.59u
+XMT2 tr3 t2 tr2 vss sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+XRT1 tr2 tr1 vss rppd w=1u l=9.32u
+XMT1 tr2 t1 tr1 vss sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+XRT0 tr1 vrb vss rppd w=1u l=4.67u
+XMT0 tr1 t0 vrb vss sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 
 * GATE LINES
 XCPC5 c5 vss cparasitic c=20f
@@ -157,79 +159,82 @@ XCPVF vf vss cparasitic c=10f
 * COARSE TREE
 * Leaf p holds the tap whose Gray code is p, so one level switches a step.
 * Taps 31 and 32 share leaf 16 and split on bit 5; leaves 33 to 63 are pruned.
-* 1 um switches: wider ones kick the string harder than they gain in speed.
+* The tree and string resistance is the largest part of the held line noise, so
+* the levels widen toward the root (bits 0 to 4 at 2, 4, 8, 8 and 16 um), where
+* few switches toggle. Their gate charge kicks vc by about 8 mV for 2 ns on a step.
 * bit 5
 XMSC5_31 ct31 c5b cm31 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSC5_32 vrb c5 cm31 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * bit 0
-XMSC0_0 vrt c0b cn1_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_1 ct1 c0 cn1_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_2 ct3 c0b cn1_1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_3 ct2 c0 cn1_1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_4 ct7 c0b cn1_2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_5 ct6 c0 cn1_2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_6 ct4 c0b cn1_3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_7 ct5 c0 cn1_3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_8 ct15 c0b cn1_4 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_9 ct14 c0 cn1_4 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_10 ct12 c0b cn1_5 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_11 ct13 c0 cn1_5 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_12 ct8 c0b cn1_6 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_13 ct9 c0 cn1_6 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_14 ct11 c0b cn1_7 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_15 ct10 c0 cn1_7 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_16 cm31 c0b cn1_8 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_17 ct30 c0 cn1_8 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_18 ct28 c0b cn1_9 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_19 ct29 c0 cn1_9 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_20 ct24 c0b cn1_10 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_21 ct25 c0 cn1_10 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_22 ct27 c0b cn1_11 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_23 ct26 c0 cn1_11 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_24 ct16 c0b cn1_12 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_25 ct17 c0 cn1_12 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_26 ct19 c0b cn1_13 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_27 ct18 c0 cn1_13 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_28 ct23 c0b cn1_14 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_29 ct22 c0 cn1_14 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_30 ct20 c0b cn1_15 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC0_31 ct21 c0 cn1_15 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSC0_0 vrt c0b cn1_0 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_1 ct1 c0 cn1_0 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_2 ct3 c0b cn1_1 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_3 ct2 c0 cn1_1 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_4 ct7 c0b cn1_2 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_5 ct6 c0 cn1_2 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_6 ct4 c0b cn1_3 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_7 ct5 c0 cn1_3 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_8 ct15 c0b cn1_4 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_9 ct14 c0 cn1_4 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_10 ct12 c0b cn1_5 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_11 ct13 c0 cn1_5 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_12 ct8 c0b cn1_6 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_13 ct9 c0 cn1_6 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_14 ct11 c0b cn1_7 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_15 ct10 c0 cn1_7 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_16 cm31 c0b cn1_8 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_17 ct30 c0 cn1_8 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_18 ct28 c0b cn1_9 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_19 ct29 c0 cn1_9 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_20 ct24 c0b cn1_10 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_21 ct25 c0 cn1_10 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_22 ct27 c0b cn1_11 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_23 ct26 c0 cn1_11 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_24 ct16 c0b cn1_12 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_25 ct17 c0 cn1_12 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_26 ct19 c0b cn1_13 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_27 ct18 c0 cn1_13 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_28 ct23 c0b cn1_14 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_29 ct22 c0 cn1_14 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_30 ct20 c0b cn1_15 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSC0_31 ct21 c0 cn1_15 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bit 1
-XMSC1_0 cn1_0 c1b cn2_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC1_1 cn1_1 c1 cn2_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC1_2 cn1_2 c1b cn2_1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC1_3 cn1_3 c1 cn2_1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC1_4 cn1_4 c1b cn2_2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC1_5 cn1_5 c1 cn2_2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC1_6 cn1_6 c1b cn2_3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC1_7 cn1_7 c1 cn2_3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC1_8 cn1_8 c1b cn2_4 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC1_9 cn1_9 c1 cn2_4 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC1_10 cn1_10 c1b cn2_5 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC1_11 cn1_11 c1 cn2_5 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC1_12 cn1_12 c1b cn2_6 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC1_13 cn1_13 c1 cn2_6 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC1_14 cn1_14 c1b cn2_7 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC1_15 cn1_15 c1 cn2_7 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSC1_0 cn1_0 c1b cn2_0 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC1_1 cn1_1 c1 cn2_0 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC1_2 cn1_2 c1b cn2_1 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC1_3 cn1_3 c1 cn2_1 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC1_4 cn1_4 c1b cn2_2 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC1_5 cn1_5 c1 cn2_2 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC1_6 cn1_6 c1b cn2_3 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC1_7 cn1_7 c1 cn2_3 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC1_8 cn1_8 c1b cn2_4 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC1_9 cn1_9 c1 cn2_4 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC1_10 cn1_10 c1b cn2_5 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC1_11 cn1_11 c1 cn2_5 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC1_12 cn1_12 c1b cn2_6 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC1_13 cn1_13 c1 cn2_6 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC1_14 cn1_14 c1b cn2_7 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC1_15 cn1_15 c1 cn2_7 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * bit 2
-XMSC2_0 cn2_0 c2b cn3_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC2_1 cn2_1 c2 cn3_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC2_2 cn2_2 c2b cn3_1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC2_3 cn2_3 c2 cn3_1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC2_4 cn2_4 c2b cn3_2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC2_5 cn2_5 c2 cn3_2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC2_6 cn2_6 c2b cn3_3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC2_7 cn2_7 c2 cn3_3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSC2_0 cn2_0 c2b cn3_0 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSC2_1 cn2_1 c2 cn3_0 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSC2_2 cn2_2 c2b cn3_1 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSC2_3 cn2_3 c2 cn3_1 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSC2_4 cn2_4 c2b cn3_2 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSC2_5 cn2_5 c2 cn3_2 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSC2_6 cn2_6 c2b cn3_3 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSC2_7 cn2_7 c2 cn3_3 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * bit 3
-XMSC3_0 cn3_0 c3b cn4_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC3_1 cn3_1 c3 cn4_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC3_2 cn3_2 c3b cn4_1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC3_3 cn3_3 c3 cn4_1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSC3_0 cn3_0 c3b cn4_0 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSC3_1 cn3_1 c3 cn4_0 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSC3_2 cn3_2 c3b cn4_1 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSC3_3 cn3_3 c3 cn4_1 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * bit 4
-XMSC4_0 cn4_0 c4b vc vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSC4_1 cn4_1 c4 vc vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSC4_0 cn4_0 c4b vc vss sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMSC4_1 cn4_1 c4 vc vss sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * FINE TREE
+* leaves at 1 um against kicks into the fine string, upper levels wider for noise
 * bit 0
 XMSF0_0 ft0 f0b fn1_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSF0_1 ft1 f0 fn1_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -296,70 +301,70 @@ XMSF0_61 ft41 f0 fn1_30 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u
 XMSF0_62 ft43 f0b fn1_31 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSF0_63 ft42 f0 fn1_31 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * bit 1
-XMSF1_0 fn1_0 f1b fn2_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_1 fn1_1 f1 fn2_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_2 fn1_2 f1b fn2_1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_3 fn1_3 f1 fn2_1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_4 fn1_4 f1b fn2_2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_5 fn1_5 f1 fn2_2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_6 fn1_6 f1b fn2_3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_7 fn1_7 f1 fn2_3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_8 fn1_8 f1b fn2_4 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_9 fn1_9 f1 fn2_4 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_10 fn1_10 f1b fn2_5 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_11 fn1_11 f1 fn2_5 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_12 fn1_12 f1b fn2_6 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_13 fn1_13 f1 fn2_6 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_14 fn1_14 f1b fn2_7 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_15 fn1_15 f1 fn2_7 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_16 fn1_16 f1b fn2_8 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_17 fn1_17 f1 fn2_8 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_18 fn1_18 f1b fn2_9 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_19 fn1_19 f1 fn2_9 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_20 fn1_20 f1b fn2_10 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_21 fn1_21 f1 fn2_10 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_22 fn1_22 f1b fn2_11 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_23 fn1_23 f1 fn2_11 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_24 fn1_24 f1b fn2_12 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_25 fn1_25 f1 fn2_12 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_26 fn1_26 f1b fn2_13 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_27 fn1_27 f1 fn2_13 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_28 fn1_28 f1b fn2_14 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_29 fn1_29 f1 fn2_14 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_30 fn1_30 f1b fn2_15 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF1_31 fn1_31 f1 fn2_15 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSF1_0 fn1_0 f1b fn2_0 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_1 fn1_1 f1 fn2_0 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_2 fn1_2 f1b fn2_1 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_3 fn1_3 f1 fn2_1 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_4 fn1_4 f1b fn2_2 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_5 fn1_5 f1 fn2_2 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_6 fn1_6 f1b fn2_3 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_7 fn1_7 f1 fn2_3 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_8 fn1_8 f1b fn2_4 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_9 fn1_9 f1 fn2_4 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_10 fn1_10 f1b fn2_5 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_11 fn1_11 f1 fn2_5 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_12 fn1_12 f1b fn2_6 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_13 fn1_13 f1 fn2_6 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_14 fn1_14 f1b fn2_7 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_15 fn1_15 f1 fn2_7 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_16 fn1_16 f1b fn2_8 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_17 fn1_17 f1 fn2_8 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_18 fn1_18 f1b fn2_9 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_19 fn1_19 f1 fn2_9 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_20 fn1_20 f1b fn2_10 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_21 fn1_21 f1 fn2_10 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_22 fn1_22 f1b fn2_11 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_23 fn1_23 f1 fn2_11 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_24 fn1_24 f1b fn2_12 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_25 fn1_25 f1 fn2_12 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_26 fn1_26 f1b fn2_13 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_27 fn1_27 f1 fn2_13 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_28 fn1_28 f1b fn2_14 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_29 fn1_29 f1 fn2_14 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_30 fn1_30 f1b fn2_15 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_31 fn1_31 f1 fn2_15 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bit 2
-XMSF2_0 fn2_0 f2b fn3_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF2_1 fn2_1 f2 fn3_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF2_2 fn2_2 f2b fn3_1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF2_3 fn2_3 f2 fn3_1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF2_4 fn2_4 f2b fn3_2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF2_5 fn2_5 f2 fn3_2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF2_6 fn2_6 f2b fn3_3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF2_7 fn2_7 f2 fn3_3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF2_8 fn2_8 f2b fn3_4 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF2_9 fn2_9 f2 fn3_4 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF2_10 fn2_10 f2b fn3_5 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF2_11 fn2_11 f2 fn3_5 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF2_12 fn2_12 f2b fn3_6 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF2_13 fn2_13 f2 fn3_6 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF2_14 fn2_14 f2b fn3_7 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF2_15 fn2_15 f2 fn3_7 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSF2_0 fn2_0 f2b fn3_0 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF2_1 fn2_1 f2 fn3_0 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF2_2 fn2_2 f2b fn3_1 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF2_3 fn2_3 f2 fn3_1 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF2_4 fn2_4 f2b fn3_2 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF2_5 fn2_5 f2 fn3_2 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF2_6 fn2_6 f2b fn3_3 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF2_7 fn2_7 f2 fn3_3 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF2_8 fn2_8 f2b fn3_4 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF2_9 fn2_9 f2 fn3_4 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF2_10 fn2_10 f2b fn3_5 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF2_11 fn2_11 f2 fn3_5 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF2_12 fn2_12 f2b fn3_6 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF2_13 fn2_13 f2 fn3_6 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF2_14 fn2_14 f2b fn3_7 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF2_15 fn2_15 f2 fn3_7 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * bit 3
-XMSF3_0 fn3_0 f3b fn4_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF3_1 fn3_1 f3 fn4_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF3_2 fn3_2 f3b fn4_1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF3_3 fn3_3 f3 fn4_1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF3_4 fn3_4 f3b fn4_2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF3_5 fn3_5 f3 fn4_2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF3_6 fn3_6 f3b fn4_3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF3_7 fn3_7 f3 fn4_3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSF3_0 fn3_0 f3b fn4_0 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF3_1 fn3_1 f3 fn4_0 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF3_2 fn3_2 f3b fn4_1 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF3_3 fn3_3 f3 fn4_1 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF3_4 fn3_4 f3b fn4_2 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF3_5 fn3_5 f3 fn4_2 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF3_6 fn3_6 f3b fn4_3 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF3_7 fn3_7 f3 fn4_3 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * bit 4
-XMSF4_0 fn4_0 f4b fn5_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF4_1 fn4_1 f4 fn5_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF4_2 fn4_2 f4b fn5_1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF4_3 fn4_3 f4 fn5_1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSF4_0 fn4_0 f4b fn5_0 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF4_1 fn4_1 f4 fn5_0 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF4_2 fn4_2 f4b fn5_1 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF4_3 fn4_3 f4 fn5_1 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * bit 5
-XMSF5_0 fn5_0 f5b vf vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSF5_1 fn5_1 f5 vf vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSF5_0 fn5_0 f5b vf vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF5_1 fn5_1 f5 vf vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 .ends ramp_ladder
