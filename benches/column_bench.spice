@@ -10,7 +10,6 @@ VDD vdd 0 pwl(0 0 100n {vdd})
 VDDR vdda_ramp 0 pwl(0 0 100n {vdda})
 VDDS vdd_seq 0 pwl(0 0 100n {vdd})
 VDDP vdda_pix 0 pwl(0 0 100n {vdda})
-VRSTP vrst_pix 0 pwl(0 0 100n 2.5)
 
 * CLOCK AND CONTROLS
 * clk rises at 25 ns + n 50 ns; start pulses straddle one rising edge
@@ -64,9 +63,19 @@ XLRS px_rs pix_rs pix_rs_b vdd vdda_pix 0 level_shift
 XLRST px_rst pix_rst pix_rst_b vdd vdda_pix 0 level_shift
 XLTX px_tx pix_tx pix_tx_b vdd vdda_pix 0 level_shift
 IPIX vdda_pix ipix pwl(0 0 100n 20u)
-XPIX pix pix_rs pix_rst_b pix_tx_b pd vrst_pix vdda_pix ipix 0 pixel
+XPIX pix pix_rs pix_rst_b pix_tx_b pd_pix vrst_dut vdda_pix ipix 0 pixel
+* The pixel under test draws its reset and photodiode levels through buffers,
+* so that its reset and transfer charge does not kick the servo nodes that the
+* replicas share.
+EPD pd_pix 0 pd 0 1
+EVRST vrst_dut 0 vrst_pix 0 1
 
 * replica pixels: one held in reset sets vrt, one in transfer places the signal
+* reset drain servo: vrst_pix moves until the replica in reset sits at 1.5 V
+VBLACK black 0 pwl(0 0 100n 1.5)
+GBLACK 0 vrst_pix black line_rst 50u
+CBLACK vrst_pix 0 1p
+RBLACK vrst_pix 0 1g
 VON pix_on 0 pwl(0 0 100n {vdda})
 IPIXR vdda_pix ipix_rst pwl(0 0 100n 20u)
 XREPR line_rst pix_on 0 vdda_pix vrst_pix vrst_pix vdda_pix ipix_rst 0 pixel

@@ -6,7 +6,7 @@ Thoramp column and ramp generator power over one conversion at 20 MHz
 .include column_bench.spice
 
 .param vrt_offset=0 vrt_offset_late=0
-.param ft4=1 ft3=1 ft2=1 ft1=1 ft0=1
+.param ft4=1 ft3=0 ft2=0 ft1=0 ft0=0
 .param sh1=0 sh0=1
 
 * STIMULUS

@@ -1,5 +1,6 @@
 """Codes, ideal codes and timing of the conversions in a whole-column record."""
 
+import math
 import os
 import sys
 from dataclasses import dataclass
@@ -11,6 +12,9 @@ from .waveform import (MeasurementError, crossings, first_crossing, load_wrdata,
 
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 FULL_SCALE_CODES = 1024
+COARSE_STEP_CODES = 32
+COARSE_FIRST_CYCLE = 20     # tap 1 is on the line during cycle 20
+COARSE_TAPS = 32
 
 
 @dataclass
@@ -21,6 +25,7 @@ class Conversion:
     code: int
     over: bool
     time_us: float      # registering clock edge to valid
+    tap: int = None     # coarse tap held when S_C opened, where the record has s_c
 
     @property
     def ideal(self):
@@ -30,15 +35,29 @@ class Conversion:
     def error(self):
         return self.code - self.ideal
 
+    @property
+    def ideal_tap(self):
+        """First coarse tap that reaches the ideal code, the one an on-time decision holds."""
+        return min(max(math.ceil(self.ideal / COARSE_STEP_CODES), 1), COARSE_TAPS)
+
+    @property
+    def decision_steps(self):
+        """Coarse steps by which the decision came late (positive) or early (negative)."""
+        if self.tap is None:
+            raise MeasurementError("the record has no s_c, so the coarse tap is not known")
+        return self.tap - self.ideal_tap
+
 
 def conversions(waves):
     """Every conversion in the record, in order.
 
     The record holds time, vdd, clk, start, s_r, valid, over, code9..code0,
-    pix, vrt and vrb. A conversion starts at the first rising clock edge at
-    which start is high and ends at the rising edge of valid. The pixel is
-    sampled when S_R opens: from then on P1 floats and C_S keeps the line's
-    level, whatever the line does before S_S opens.
+    pix, vrt and vrb, and may hold s_c. A conversion starts at the first rising
+    clock edge at which start is high and ends at the rising edge of valid. The
+    pixel is sampled when S_R opens: from then on P1 floats and C_S keeps the
+    line's level, whatever the line does before S_S opens. S_C opens last at the
+    registered coarse decision, on the falling edge in the middle of the cycle
+    that holds the tap.
     """
     time = signal(waves, "time")
     threshold = 0.5 * float(np.median(signal(waves, "vdd")))
@@ -47,6 +66,11 @@ def conversions(waves):
     starts = crossings(time, signal(waves, "start"), threshold, "rise")
     valids = crossings(time, signal(waves, "valid"), threshold, "rise")
     samples = crossings(time, signal(waves, "s_r"), threshold, "fall")
+    holds = crossings(time, signal(waves, "s_c"), threshold, "fall") if "s_c" in waves else None
+    rises = crossings(time, signal(waves, "clk"), threshold, "rise")
+    if rises.size < 3:
+        raise MeasurementError("fewer than three clock edges in the record")
+    period = float(np.median(np.diff(rises)))
     if starts.size == 0:
         raise MeasurementError("no start pulse in the record")
     if valids.size != starts.size:
@@ -58,6 +82,18 @@ def conversions(waves):
         if window.size != 2:
             raise MeasurementError(f"conversion {index}: {window.size} pixel samples, not 2")
         strobe = valid + 10e-9
+        tap = None
+        if holds is not None:
+            held = holds[(holds > edge) & (holds < valid)]
+            if held.size == 0:
+                raise MeasurementError(f"conversion {index}: S_C never opens")
+            tap = int(math.floor((held[-1] - edge) / period)) - COARSE_FIRST_CYCLE + 1
+            # with no decision S_C opens as the coarse phase ends, and tap 32 is held
+            if tap == COARSE_TAPS + 1:
+                tap = COARSE_TAPS
+            if not 1 <= tap <= COARSE_TAPS:
+                raise MeasurementError(f"conversion {index}: S_C opens in cycle "
+                                       f"{tap + COARSE_FIRST_CYCLE - 1}, outside the coarse phase")
         lsb = (value_at(time, signal(waves, "vrt"), window[1])
                - value_at(time, signal(waves, "vrb"), window[1])) / FULL_SCALE_CODES
         if lsb <= 0:
@@ -69,6 +105,7 @@ def conversions(waves):
             code=read_bus(waves, CODE_BITS, strobe, threshold),
             over=bool(read_bus(waves, ["over"], strobe, threshold)),
             time_us=(valid - edge) * 1e6,
+            tap=tap,
         ))
     return result
 
@@ -78,24 +115,26 @@ def report(items, judged):
     lines = []
     for index, item in enumerate(items):
         mark = "judged" if index in judged else "warm-up"
-        lines.append(
-            f"conversion {index} ({mark}): reset {item.reset_v:.4f} V, signal {item.signal_v:.4f} V, "
-            f"ideal {item.ideal:.2f}, code {item.code}, over {int(item.over)}, "
-            f"error {item.error:+.2f} LSB, {item.time_us:.3f} us")
+        line = (f"conversion {index} ({mark}): reset {item.reset_v:.4f} V, signal {item.signal_v:.4f} V, "
+                f"ideal {item.ideal:.2f}, code {item.code}, over {int(item.over)}, "
+                f"error {item.error:+.2f} LSB, {item.time_us:.3f} us")
+        if item.tap is not None:
+            line += f", tap {item.tap} (on time {item.ideal_tap})"
+        lines.append(line)
     return lines
 
 
-def post(bench, figures, labels=None):
+def post(bench, figures, labels=None, warm_up=1):
     """Run as a bench's post script: read BENCH.dat, log every conversion and print the figures.
 
-    The first conversion is a warm-up; the rest are judged. A record that cannot give the
+    The first warm_up conversions are not judged. A record that cannot give the
     figures ends the script with exit code 1.
     """
     path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."),
                                                               f"{bench}.dat")
     try:
         items = conversions(load_wrdata(path))
-        lines = report(items, range(1, len(items)))
+        lines = report(items, range(warm_up, len(items)))
         if labels:
             lines = [f"{label}: {line}" for label, line in zip(labels, lines)]
         print("\n".join(lines))
