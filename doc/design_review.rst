@@ -2,8 +2,11 @@ Design review
 =============
 
 The plan was read for faults before design work, by concrete cases worked
-through it, and a second reading of the plan and the specification followed.
-The table keeps each finding, its severity, the fix (or why there is none) and
+through it, and a second reading of the plan and the specification followed
+(R1 to R12, S1 to S5). The built netlists and their runs were then read
+against the specification (R13 to R20), and once the column core was drawn, a
+reading that had no part in it worked cases through the drawn and extracted
+core and its benches (V1 to V7). The table keeps each finding, its severity, the fix (or why there is none) and
 the test or run that covers it. A run is named by its signoff bench
 (``signoff sim signoff/thoramp.toml BENCH``); *planned* marks a test whose part
 is not built yet.
@@ -36,7 +39,7 @@ is not built yet.
      - sh_delay as a gap from S_H to S_C: a 95 % input with sh_delay = 2 reads 29 LSB low; clamping the gap gives missing codes.
      - serious
      - S_C opens at the registered decision and S_H sh_delay cycles later, forced open by the end of cycle 51.
-     - tests/test_seq_rtl.py (Icarus bench, decisions at taps 30 to 32 at every setting, RTL and synthesised gates). Planned: model linearity at every setting; transistor conversion at 99 % with sh_delay = 3.
+     - tests/test_seq_rtl.py (Icarus bench, decisions at taps 30 to 32 at every setting, RTL and synthesised gates); top converts 99 % of full scale with sh_delay = 3 on transistors (top_code_error at tt, top_over_flags at every corner). Planned: model linearity at every setting.
    * - R5
      - An input 1 LSB above a coarse boundary: a slow comparator latches its stale coarse state as the first fine code, 17 LSB low.
      - serious
@@ -56,7 +59,7 @@ is not built yet.
      - A 9 um² coarse unit gives 0.57 to 0.61 % sigma.
      - minor
      - Coarse unit 2 um by 6 um (12 um²).
-     - Planned: the ladder's 30-sample mismatch run printing the unit sigma.
+     - ladder, 30 fixed-seed samples at tt (ladder_unit_sigma): 0.18 % with the 48 um² units of the lower-impedance string.
    * - R9
      - S_C's injection varies about 0.7 LSB over the range.
      - minor
@@ -66,17 +69,17 @@ is not built yet.
      - The decision point moves with the pixel reset level, and PreAmp1 is linear over ±0.1 V only.
      - minor
      - vrt follows a replica pixel held in reset; the benches set vrt from it.
-     - reset_offset at tt converts the same input with vrt 0.1 V above and 0.1 V below the reset level (code_shift_lsb). Planned: the same at the corner crossings.
+     - reset_offset at tt converts the same input with vrt 0.1 V above and 0.1 V below the reset level (code_shift_lsb); `make crossings` runs it at the slow, hot, low-supply crossing (doc/crossings.md).
    * - R11
      - PreAmp2's inputs float behind C_D for about 5 us with gate tunnelling in the model.
      - minor
      - None needed if the droop difference stays below 0.1 LSB.
-     - A transient of those nodes at ff_hot over 5 us read ±0.05 LSB (run outside signoff while designing column_core). Planned: a bench of its own.
+     - droop at every corner (floating_input_droop), along a bright input that keeps PreAmp1 steered for 31 cycles: 0.03 LSB at tt and 0.135 LSB at ff_hot, unmet and listed in signoff/pending.
    * - R12
      - PreAmp1's tail at 3.0 V with the reset level 0.1 V below vrt, and PreAmp3's tail at 1.08 V, not settled by hand.
      - minor
      - Headroom read at ss_cold: 0.98 V across PreAmp1's tail, 0.32 V on cmp_out's tail.
-     - cmp_delay at ss_cold. Planned: the crossings before the corners close.
+     - cmp_delay at ss_cold; `make crossings` (doc/crossings.md) at seven crossings.
    * - S1
      - The S_BW capacitor keeps the last conversion's 'returned' voltage, so the next fine phase starts pulled the wrong way and latches j = 0.
      - serious
@@ -91,7 +94,7 @@ is not built yet.
      - An early coarse decision leaves the comparator untripped; the first fine sample reads as a return and gives j = 0.
      - serious
      - A return counts only after a tripped sample in the fine phase; with none, j = 0 and over is set.
-     - tests/test_seq_rtl.py (case A, early decision). Planned: forced early decisions on transistors.
+     - tests/test_seq_rtl.py (case A, early decision); `make record-decision` forces an early coarse decision on transistors at ss_cold with a 10 mV step on vcm1 (doc/records/decision_ss_cold.md: decided one tap early, code within 1 LSB of the on-time conversion).
    * - S4
      - vrt follows the reset level but vrb was fixed at 0.5 V, so full scale moved with the pixel.
      - serious
@@ -102,3 +105,78 @@ is not built yet.
      - serious
      - The constant fine latency (FINE_LATENCY) is added back, and a negative D clips to 0 without over.
      - convert judges a dark conversion (over_flags); tests/test_seq_rtl.py (case B).
+   * - R13
+     - beta = v(P2)/v(vrf) read 0.837 and ftrim topped out at 1.155 LSB a step, so every coarse boundary folded back by about 1.1 LSB.
+     - serious
+     - ftrim re-ranged to 1.05 to 1.29 LSB in 0.74 % steps with 20 um switches; on the extracted core beta reads 0.855 to 0.877.
+     - trim at every corner (trim_margin, at least 2 codes: 15.1 at tt, 13.5 at ss_cold, 13.9 at ff_hot; trim_resolution) and over 30 samples at tt (trim_margin_mismatch); dc's boundary pair.
+   * - R14
+     - cmp_delay read 19.3 ns at ss_cold and 20.6 ns at the slow, hot, low-supply crossing, with 8 ns of it in a fixed 770 ohm stand-in for the buffer.
+     - serious
+     - cmp_delay drives the line through the real coarse buffer; the coarse buffer runs 220 uA with 1.2 pF of Cc (90 to 110 MHz); S_C is 4 um.
+     - cmp_delay at every corner (comparator_delay); unmet at ss_cold at 20.33 ns and listed; `make crossings` (doc/crossings.md).
+   * - R15
+     - The dc bench's boundary inputs sampled about 11 LSB below their targets.
+     - minor
+     - dc reads the sampled offset in a probe conversion and shifts every judged input by it.
+     - dc at every corner: the pair samples within ±0.5 LSB of 511 and 513 (log lines of each run).
+   * - R16
+     - The noise bench took C_S and C_H from typed values.
+     - minor
+     - noise reads C_S and C_H from ac currents in the simulated netlist, which is the extraction.
+     - noise at 27 C and 85 C prints c_s_ff and c_h_ff (451 and 504 fF on the extraction).
+   * - R17
+     - The bench pixel could not reach the top of the range, so the 95 % input sampled at 894 to 929 LSB and the top codes and over flag were never converted.
+     - serious
+     - A servo holds the replica pixel's reset level at 1.5 V, the follower is 4 um and the line bias stays saturated to 0.45 V.
+     - dc's 95 % input samples at 978 to 980 LSB at every corner; top converts 99 % with sh_delay = 3 and an input above full scale (top_over_range: 1023 with over).
+   * - R18
+     - S_C holds the coarse line's noise on P2 and the auto-zero samples it, and the noise bench left both out.
+     - serious
+     - noise adds the held line, auto-zero line and fine line terms from a .noise of the real generator; the string, tree and coarse buffer pair were made quieter (held term 226 to 154 uV).
+     - noise at 27 C and 85 C (held_line_uv, autozero_line_uv, fine_line_uv): 309 and 333 uV, unmet and listed in signoff/pending.
+   * - R19
+     - With vrt 0.1 V off the reset level PreAmp1 runs one side starved, and cmp_delay read 23 to 28 ns.
+     - serious
+     - The vrt window is stated as ±50 mV around the reset level (doc/datasheet.md).
+     - cmp_delay judges vrt at the reset level and 50 mV either side at every corner; reset_offset at ±0.1 V at tt and at the slow-hot crossing (doc/crossings.md).
+   * - R20
+     - At the top taps the single-NMOS S_C and the NMOS tree lose gate drive; a step onto tap 1 read 20.4 ns at ss_cold.
+     - serious
+     - S_C widened to 4 um with its dummy at 6.4 um; the upper coarse tree levels widened to 8 and 16 um.
+     - cmp_delay judges taps 1, 16 and 31 at every corner; rampbuf's step error includes taps 0 to 1 and 1 to 2.
+   * - V1
+     - cmp_delay read 23.05 ns at the slow, hot, low-supply crossing (tap 1, vrt 50 mV high), PreAmp1 being the slow part.
+     - serious
+     - None yet within the column power: PreAmp1 at 10 uA is 0.6 ns faster for 6.6 uW.
+     - `make crossings` (doc/crossings.md); listed in signoff/pending (crossing_comparator_delay).
+   * - V2
+     - cmp_delay placed its 2 LSB step against the ideal threshold, so the chain's own 0.3 to 0.8 LSB offset counted as overdrive.
+     - serious
+     - Each case first finds the threshold with a slow sweep and steps 2 LSB past it.
+     - cmp_delay prints the threshold it found for each case in its log.
+   * - V3
+     - The planted PreAmp2 fault edited a schematic that the extracted core never reads, so it could not be caught.
+     - serious
+     - The circuit fault is planted in the coarse buffer, which stays schematic (tests/faults/ramp_buffer_cc.patch).
+     - signoff's faults check: coarse_buffer_phase_margin fails at 44 degrees on the patched copy.
+   * - V4
+     - S_C's injection leaves a bow of 0.45 to 0.87 LSB over the taps, because its dummy turns on 1.3 to 1.8 ns before S_C is off.
+     - minor
+     - Planned: drive the dummy after S_C opens and size it near half of S_C; the model carries the error per tap.
+     - Listed in signoff/pending (held_level_bow).
+   * - V5
+     - The offset benches judge the coarse-phase trip; the code is formed after S_C opens and S_H and S_BW switch, where the threshold sits about 4.4 LSB lower at mid-scale at tt.
+     - minor
+     - Planned: an offset measurement in the fine-phase configuration.
+     - Listed in signoff/pending (fine_phase_offset); convert and top include it in their absolute error (6.1 and 7.2 LSB at tt).
+   * - V6
+     - droop held the comparator near its threshold, a case that never lasts a conversion; a bright input moves PreAmp2's stored difference by 0.135 LSB at ff_hot.
+     - minor
+     - droop follows a bright input; limiting PreAmp1's output swing is planned.
+     - droop at every corner (floating_input_droop), unmet at ff_hot and listed.
+   * - V7
+     - The column draws about 80 uW against the plan's 48 uW, with PreAmp2 at 18 uA and PreAmp3 at 9 uA.
+     - minor
+     - None in this revision: PreAmp2 18 to 12.4 uA would save 7 uW for 0.6 ns of delay, which ss_cold does not have.
+     - power at tt (column_power): 83.1 uW.

@@ -52,6 +52,9 @@ Each entry is a failure met while designing the first transistor-level cut, with
   PreAmp2 sits near the knee of its curve, and PreAmp3 and PreAmp1 are where current pays. The line's own settling (8 to 11 ns of the total) is bought in the shared coarse buffer.
 - **A wider S_C moved the held level.** Going from 2 to 4 um with the dummy at 1.3 times left -5.1 to -1.5 mV on P2 over 0.55 to 1.45 V at tt. The slope over the range is set by S_C itself and does not change with the dummy, which only shifts the level, so the dummy went to 1.6 times S_C (6.4 um): -1.3 to +2.6 mV at tt, -0.8 to +3.6 mV at ss_cold and -1.9 to +1.5 mV at ff_hot (a short deck holding the line at 0.55, 1.0 and 1.45 V while S_C opens, run with `signoff sim` outside the configuration). The slope is gain error (about 0.4 %), and the bow of up to 0.8 mV at mid-scale is within the dc row's 3 LSB.
 - **The droop bench first read 100 LSB.** It measured from before the signal sample, with the coarse line 100 mV from the threshold, so PreAmp2's inputs carried the amplified input, not droop. It now measures from after S_C closes, with the line 10 LSB from the threshold: 0.005 LSB at tt and 0.019 LSB at ff_hot.
+- **cmp_delay counted the chain's offset as overdrive.** Its 2 LSB step was placed against the ideal threshold, and the chain trips about 0.3 to 0.8 LSB early in the coarse phase, so the true overdrive was up to 2.8 LSB. Each case now first sweeps the line through the threshold at 20 uV/ns and places the step 2 LSB past the level it finds. On the extracted core with the faster coarse buffer, ss_cold then reads 20.33 ns (tap 1, vrt 50 mV high) against 19.64 ns before. With PreAmp1's tail at 10 uA it reads 19.74 ns, but the column power, 83.1 uW at tt after the wider S_C and the extraction, may not rise above the 81 uW it had, so PreAmp1 stays at 8 uA and the row is listed as unmet at ss_cold.
+- **The power bench stopped where S_C opens.** With the column logic as transistors, the transient stopped with a time step too small at 2.37 us, the decision of its mid-scale input, on the extracted core and the new buffers. `rshunt=1e13` lets it through (run at tt: 83.1 uW for the column and 990 uW for the ramp generator). A second variant, maxord=2 with tighter tolerances and no rshunt, had not finished when rshunt was chosen.
+- **The planted PreAmp2 fault could not be caught.** It edited one load resistor in spice/preamp2.spice, but every bench simulates the extraction of the drawn core, which never reads that file, so offset_systematic read the same 0.33 mV with and without it. The circuit fault now sits in a block that stays schematic (the coarse buffer's Miller capacitor, caught by its phase margin row at 44 degrees).
 
 ## Drawn column core
 
@@ -67,3 +70,25 @@ The core is drawn by layout/column_core.py (`make layout`), 24.1 um by 493 um. F
 - **A 16.5 um wide version** (C_D 5.6 by 58.9 um, C_S and C_H 13 um wide, pairs in two common-centroid rows) passed DRC and LVS but read 2.5 ns slower at tt, so the 24.1 um core is kept and the column pitch row (10 um, a stretch row) is missed.
 - **The schematic's load estimates were far off.** The estimated plate loads of C_S, C_H and C_D were 45 to 50 fF; extraction gives 8 to 11 fF to vss on those nodes, because the MIM's bottom plate is Metal5. P1 was estimated at 5 fF and extracts 18 fF, and the output stage's inner nodes, which had no estimate, extract 4 to 8 fF each. The schematic has lost its estimates, and every bench simulates the extraction.
 - **klayout -r exits with 0 after `sys.exit("text")`.** The script prints its error and calls `sys.exit(1)`, so make sees the failure.
+
+## Ramp generator
+
+Figures are from `signoff sim` of rampbuf, trim, ladder and noise, with the generator as schematic and the column core as its extraction where the bench includes it.
+
+- **Held line noise.** When S_C opens at the decision, P2 keeps the instantaneous coarse line. The first-cut buffer (a 20 uA input pair) behind 10 to 16 kohm of tree and string put 226 uV of it on P2. The string went to 203 ohm units (8 by 6 um), the coarse tree widens towards the root (2, 4, 8, 8 and 16 um by bit), and the coarse buffer's pair runs 120 uA with 1.2 pF of Cc. The held term is now 154 uV at tt. The buffer's pair current buys about one over its square root at a fixed loop bandwidth, and the rest of the term is the 4.8 kohm of tree and string inside the buffer's 90 MHz band. The total still misses the 300 uV row (listed in signoff/pending).
+- **The trim was aimed at a beta that moved.** The first re-range (1.10 to 1.35 LSB) was set for beta of 0.74 to 0.91 from the schematic with its plate estimates. The drawn core's plates are small, beta read 0.867 on the extraction, and the needed code fell below 1. The range is now 1.05 to 1.29 LSB, which covers beta of 0.79 to 0.93 with two codes of margin, and the trim bench reads code 15.1 at tt, 13.5 at ss_cold and 17.1 at ff_hot.
+- **Trim switch resistance over corners.** With 10 um switches (170 ohm) the carry into the top bit risked more than 0.8 % a code. The switches are 20 um (85 ohm) and each segment is lengthened by its switch's on-resistance: 0.735 to 0.76 % a code with no reversals.
+- **A long, low-gm mirror in the coarse buffer.** A 4u/2u mirror held node x at XMN6's Vgs and put XMN4 at the edge of triode, and the coarse step read 32.24 LSB (0.8 % gain error). The mirror's current density now matches XMN6's.
+- **Compensation zero below the output pole.** With Cc of 1.0 pF and 2.5 kohm the phase margin was 53 degrees at ff_hot with 3.6 pF. A larger Rz restores it but leaves a doublet: after the tree's gate kick (about 8 mV at the tree output) the line lands about 2.8 LSB off and creeps in over about 10 ns, so rampbuf's 2 LSB crossing reads 9.3 ns at tt and 10.8 ns at ss_cold. The step error at 25 ns stays at most 0.14 LSB. More output-stage current is the fix and is not built (listed).
+- **ngspice control blocks.** Vectors made inside an analysis plot are gone after `setplot`, so results are kept as const vectors by index. `$var.vec` does not expand where `{$var}.vec` does. 64 separate operating points took 2.4 minutes a run and became one nested DC sweep with the code bits from B-sources.
+- **A lost operating point.** In one earlier mismatch run (seed 26) the first operating point failed with NaN on every node. It did not recur in the final 30 samples, and its cause was not found.
+
+## Whole-column benches
+
+- **The bench pixel's reset level was too low (R17).** The reset drain was a fixed 2.5 V and the follower 1 um wide, so the reset level sat at 1.24 to 1.36 V and the line bias left saturation near 0.35 V. A servo now holds the replica held in reset at 1.5 V (2.43 to 2.62 V on the drain over corners), the follower and row select are 4 um and the line bias 24u/2u. The reset level reads 1.507 to 1.511 V at the three corners and the line bias gives 19.5 uA at 0.45 V.
+- **Shared servo nodes were kicked.** The pixel under test reset and transferred about 150 fC into the 1 pF servo nodes it shared with the replicas, which moved them by up to 150 mV, so its reset level depended on the previous input and the transfer looked incomplete. The pixel under test takes those levels through buffers.
+- **The transfer stopped near the bottom of the range.** With the PMOS gates' well on vdda, body effect stopped the transfer with the floating diffusion near 1.4 V and the line could not pass 0.48 V. Both wells are tied to the reset drain.
+- **The DC boundary inputs (R15).** Three sizing attempts are recorded above. The dc bench now stops after a probe conversion, reads the sampled offset and shifts every judged input by it with `alter`, then resumes. `alterparam` with `reset` cannot be used, because d_cosim cannot rerun its Icarus simulation ("This VVP simulation has already run and can not be reused"); `stop when time > ...`, `alter`, `delete all` and `resume` work, and without `delete all` the stop fires again at once. The inputs sample within ±0.5 LSB of 511 and 513 at every corner.
+- **ftrim 31 no longer right.** After the re-range, ftrim = 31 made the fine step about 8 % large and the boundary step read 4 to 7 codes. The conversion benches run at ftrim = 16, beside the trim bench's 15.1 to 17.1.
+- **The kit-cell conversion record.** `v(xdut.xcol.s_r)` does not exist, because s_r is a port of the column; the node is `xdut.s_r`. That cost one 50-minute run. At reltol 1e-3 that deck also stopped with a time step too small at 1.57 us, so it runs at 1e-4 and takes 56 minutes of CPU.
+- **A flat offset on the extracted core.** The extracted core converts about 6 to 7 LSB low at tt and ss_cold (convert, top, reset_offset). It is within the 8 LSB rows of convert and top, with little margin. Most of it is S_C's injection when it opens at the decision, which the coarse-phase offset benches do not see (listed as fine_phase_offset).
