@@ -15,7 +15,7 @@ Thoramp is a 10-bit column-parallel two-step single-slope ADC for the column rea
  vrf  ------o o----+                                                                   S_BW, k, j, code)
 
  ramp generator (vdda_ramp): rppd coarse string (33 taps) and fine string (64 taps, ftrim), Gray-coded
- tap trees, two Miller buffers driving vrc and vrf; shared sequencer: sampling phases, pixel controls,
+ tap trees, a Miller buffer on each of vrc and vrf; shared sequencer: sampling phases, pixel controls,
  Gray codes of both ramps.
 ```
 
@@ -27,8 +27,9 @@ Thoramp is a 10-bit column-parallel two-step single-slope ADC for the column rea
 | column_bias | spice/column_bias.spice | mirrors the 1 uA ibias into every stage |
 | level_shift | spice/level_shift.spice | 1.2 V to 3.3 V switch driver |
 | ramp_ladder | spice/ramp_ladder.spice | coarse and fine rppd strings, Gray trees, fine-range trim |
-| ramp_buffer | spice/ramp_buffer.spice | two-stage Miller buffer, used for vrc and vrf |
-| column_core | spice/column_core.spice | C_S, C_H, C_D, switches and the comparator chain |
+| ramp_buffer | spice/ramp_buffer.spice | two-stage Miller buffer driving vrc (220 uA, about 100 MHz) |
+| fine_buffer | spice/fine_buffer.spice | two-stage Miller buffer driving vrf (70 uA, long input pair) |
+| column_core | spice/column_core.spice, layout/column_core.py | C_S, C_H, C_D, switches and the comparator chain; drawn by a klayout.db script from the kit's PCells, 24.1 by 493 um |
 | column | spice/column.spice | column_core with the synthesised column logic as kit cells |
 | thoramp | spice/thoramp.spice, spice/thoramp_rtl.spice | whole converter: sequencer, ramp generator, column |
 | sequencer | rtl/thoramp_seq.sv | shared part and column part, synthesised to sg13g2_stdcell |
