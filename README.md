@@ -36,37 +36,53 @@ Thoramp is a 10-bit column-parallel two-step single-slope ADC for the column rea
 
 ## Results
 
-Schematic figures (no layout is drawn yet), all from `signoff run signoff/thoramp.toml` in .ci/run on a clean clone of commit 35c2b8d; the reported figures (gain error, ramp power) are read from the same run's bench logs. The column logic runs as the kit's transistor cells in the power bench and as its RTL through d_cosim in the conversion benches (see signoff/pending).
+All figures below come from `signoff run signoff/thoramp.toml` and `signoff run signoff/thoramp_core.toml` in .ci/run on a clean clone of commit 883e566. The column core is simulated as the capacitance-only extraction of its drawn layout; the ramp generator, the bench pixel and the sequencer's kit cells are schematic. The conversion benches (convert, dc, top, reset_offset) run the sequencer as its RTL through d_cosim, with kit buffer cells on every output; the power bench runs the column logic as the kit's transistor-level cells; `make record-cells` records one whole conversion with the column logic as kit cells (doc/records/convert_cells_tt.md: code 513, the same code as the RTL run of convert, in 56 minutes of CPU).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Mid-scale and dark conversion, code error (CDS, offset and gain included) | ≤ 8 LSB at tt | 0.91 | 1.81 | 0.82 | convert |
+| Mid-scale conversion code error (CDS, offset and gain included) | ≤ 8 LSB at tt | 6.09 | | | convert |
 | Conversion time, start to valid | ≤ 6.0 us | 5.851 | 5.851 | 5.851 | convert |
-| DC code error after a two-point endpoint fit | ≤ 3 LSB | 0.43 | 0.89 | 0.72 | dc |
-| DC gain error (reported) | | −0.09 % | 0.00 % | −0.26 % | dc |
-| Comparator delay, 2 LSB past a coarse step | ≤ 20 ns | 18.58 | 19.30 | 18.58 | cmp_delay |
-| Comparator delay, 16 LSB past (project row) | ≤ 17 ns | 8.82 | 9.16 | 8.70 | cmp_delay |
-| Untrimmed offset, sigma of 30 fixed-seed samples | ≤ 3 mV | 2.54 | | | offset |
-| Input noise, .noise estimate plus kT/C, at 27 C / 85 C | ≤ 300 uV | 260 / 282 | | | noise |
-| Column power, logic as kit cells | ≤ 100 uW | 80.8 | | | power |
-| Ramp generator power (reported) | | 751 | | | power |
-| Coarse / fine buffer phase margin | ≥ 60 deg | 68.8 / 71.2 | 71.9 / 74.8 | 64.2 / 66.4 | rampbuf |
-| Coarse step error at 25 ns, rated load (project row) | ≤ 0.5 LSB | 0.006 | 0.077 | 0.026 | rampbuf |
-| Code shift, vrt 0.1 V above and below the reset level (project row) | ≤ 2 LSB | 0.65 | | | reset_offset |
-| DNL, INL, missing codes, SNDR, model agreement | | not built | | | model (pending) |
+| DC code error after a two-point endpoint fit (95 %, 5 %, 511 and 513 LSB) | ≤ 3 LSB | 0.83 | 0.06 | 0.88 | dc |
+| DC gain error (stretch row, reported) | ±1 % | 0.14 % | 0.02 % | 0.06 % | dc |
+| 99 % input with sh_delay = 3, code error (project row) | ≤ 8 LSB at tt | 7.23 | | | top |
+| Input above full scale not reading 1023 with over (project row) | 0 | 0 | 0 | 0 | top |
+| Comparator delay, 2 LSB past the measured threshold, worst of taps 1, 16, 31 and vrt ±50 mV | ≤ 20 ns | 18.69 | **20.33** | 17.61 | cmp_delay |
+| The same on the drawn core's own configuration | ≤ 20 ns | 17.61 to 20.33 over the corners | | | thoramp_core |
+| Comparator delay, 16 LSB past (project row) | ≤ 17 ns | 8.74 | 8.83 | 8.95 | cmp_delay |
+| Untrimmed offset, sigma of 30 fixed-seed samples | ≤ 3 mV | 2.62 | | | offset |
+| Offset with nominal devices (project row) | ±2 mV | 0.33 | 0.37 | 0.16 | offset |
+| Input noise with the held and sampled ramp line terms, at 27 C / 85 C | ≤ 300 uV | **309 / 333** | | | noise |
+| Column power, logic as kit cells | ≤ 100 uW | 82.9 | | | power |
+| Ramp generator power (stretch row, reported) | ≤ 1000 uW | 989 | | | power |
+| Coarse / fine buffer phase margin, worst of 3.0 and 3.6 pF | ≥ 60 deg | 66.0 / 74.6 | 62.9 / 78.7 | 64.9 / 70.2 | rampbuf |
+| Coarse step error at 25 ns, rated load (project row) | ≤ 0.5 LSB | 0.037 | 0.136 | 0.007 | rampbuf |
+| Fine trim: distance of the needed code from the range's ends (project row) | ≥ 2 codes | 15.1 | 13.5 | 13.9 | trim |
+| Fine trim: step between codes (project row) | ≤ 0.8 % | 0.74 | 0.74 | 0.73 | trim |
+| Fine trim margin, every one of 30 samples (project row) | ≥ 2 codes | 14.49 (least) | | | trim |
+| Coarse ladder unit sigma, 30 samples (project row) | ≤ 0.6 % | 0.18 | | | ladder |
+| Code shift, vrt 0.1 V above and below the reset level (project row) | ≤ 2 LSB | 0.75 | | | reset_offset |
+| Droop of PreAmp2's floating inputs after a bright input (project row) | ≤ 0.1 LSB | 0.03 | 0.01 | **0.135** | droop |
+| Drawn core: DRC errors, LVS | 0, match | | | | thoramp_core |
+| Column pitch (stretch row) | ≤ 10 um | **24.1** | | | thoramp_core |
+| DNL, INL, missing codes, SNDR, model agreement, sequencer bench and flow | | not built | | | model (pending) |
 
-Every row of the specification that is not built yet, and every figure not yet met, is listed with its reason in signoff/pending, which CI prints before the sign-off run.
-
+Figures in bold miss their limit; each such row, with its reason, stands in signoff/pending, which CI prints before the sign-off runs. So does every row of the specification not built yet. `make crossings` runs the short block benches at seven crossings of the specification's ranges and writes doc/crossings.md; the comparator delay misses there too (23.0 ns at the slow, hot, low-supply crossing).
 
 ## Running it
 
-Two commands set up and run the project on a fresh machine of the `chip` kind (ngspice, Icarus Verilog, Yosys and the IHP SG13G2 kit under PDK_ROOT are part of that machine):
+Two commands set up and run the project on a fresh machine of the `chip` kind (ngspice, Icarus Verilog, Yosys, KLayout, Magic, Netgen and the IHP SG13G2 kit under PDK_ROOT are part of that machine):
 
 ```
-make setup convert      # installs the Python packages, builds the sequencer, converts at tt
-make test               # pytest, then `signoff run signoff/thoramp.toml`
+make setup convert      # installs the Python packages, builds the sequencer and the core's layout, converts at tt
+make test               # pytest, then `signoff run` on signoff/thoramp_core.toml and signoff/thoramp.toml
 ```
 
-`signoff` is the machine's sign-off command and a tool this project needs; it runs the benches at every corner and holds each figure to the specification. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The whole `make test` took 24 minutes on 8 cores, most of it the power bench, whose column logic runs as transistors.
+`signoff` is the machine's sign-off command and a tool this project needs; it runs the benches at every corner, draws nothing and holds each figure to the specification. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. On 8 cores the whole `make test` took about 70 minutes in the run above, most of it the conversion benches on the extracted core and the power bench, whose column logic runs as transistors; the longest benches now start first.
 
-Where numbers come from: every figure above is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's models and estimated wire and plate loads.
+Outside CI:
+
+| Target | What it does |
+|---|---|
+| `make layout`, `make layout-png` | draws build/layout/column_core.gds (never committed) and renders doc/column_core_layout.png |
+| `make crossings` | the short block benches and reset_offset at the crossings of the specification's ranges, into doc/crossings.md |
+| `make records` | one conversion with the column logic as kit cells, and forced late and early coarse decisions at ss_cold, into doc/records/ |

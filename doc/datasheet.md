@@ -40,14 +40,14 @@ vrt must sit within ±50 mV of the column's pixel reset level, which is what the
 
 ## Characteristics
 
-The measured figures, each with the bench and corner that made it, are in the results table of the README. Rows of the specification not built yet (linearity, SNDR, the model, the sequencer's bench and flow) and figures not yet met are listed in signoff/pending.
+The measured figures, each with the bench and corner that made it, are in the results table of the README, from `signoff run` in .ci/run on a clean clone of commit 883e566. The figures below come from the same run unless a record is named. Rows of the specification not built yet (linearity, SNDR, the model, the sequencer's bench and flow) and figures not yet met are listed in signoff/pending.
 
 | Item | Value | Source |
 |---|---|---|
 | Column core size | 24.1 um by 493 um, 11,895 um² | drawn layout (`signoff run signoff/thoramp_core.toml`) |
-| Fine step range | 1.05 to 1.29 LSB at vrf over ftrim 0 to 31, 0.74 % a code | rampbuf and trim, schematic generator |
+| Fine step range | 1.05 to 1.29 LSB at vrf over ftrim 0 to 31, 0.73 to 0.74 % a code | rampbuf and trim, schematic generator with the extracted core |
 | Ramp buffers | coarse 220 uA, 90 to 110 MHz, phase margin 62.9° or more at 3.0 and 3.6 pF; fine 70 uA | rampbuf, schematic generator |
 
 ## Calibration
 
-Foreground calibration (fine-range trim from the fine code span of one coarse step, then the best sh_delay setting) is a production procedure on the timed model, which is not built yet. The transistor benches run at ftrim = 16 and sh_delay = 1 (top runs sh_delay = 3). The trim bench reads the code that makes the fine step at P2 one coarse LSB as 15.1 at tt, 13.5 at ss_cold and 17.1 at ff_hot on the extracted core (beta 0.855 to 0.877), so a fixed ftrim = 16 leaves up to about 2 % of fine gain error at the corners, which calibration removes.
+Foreground calibration (fine-range trim from the fine code span of one coarse step, then the best sh_delay setting) is a production procedure on the timed model, which is not built yet. The transistor benches run at ftrim = 16 and sh_delay = 1 (top runs sh_delay = 3). The trim bench of the same run reads the code that makes the fine step at P2 one coarse LSB as 15.1 at tt, 13.5 at ss_cold and 17.1 at ff_hot on the extracted core, so a fixed ftrim = 16 leaves up to about 2 % of fine gain error at the corners, which calibration removes.

@@ -55,6 +55,7 @@ Each entry is a failure met while designing the first transistor-level cut, with
 - **cmp_delay counted the chain's offset as overdrive.** Its 2 LSB step was placed against the ideal threshold, and the chain trips about 0.3 to 0.8 LSB early in the coarse phase, so the true overdrive was up to 2.8 LSB. Each case now first sweeps the line through the threshold at 20 uV/ns and places the step 2 LSB past the level it finds. On the extracted core with the faster coarse buffer, ss_cold then reads 20.33 ns (tap 1, vrt 50 mV high) against 19.64 ns before. With PreAmp1's tail at 10 uA it reads 19.74 ns, but the column power, 83.1 uW at tt after the wider S_C and the extraction, may not rise above the 81 uW it had, so PreAmp1 stays at 8 uA and the row is listed as unmet at ss_cold.
 - **The power bench stopped where S_C opens.** With the column logic as transistors, the transient stopped with a time step too small at 2.37 us, the decision of its mid-scale input, on the extracted core and the new buffers. `rshunt=1e13` lets it through (run at tt: 83.1 uW for the column and 990 uW for the ramp generator). A second variant, maxord=2 with tighter tolerances and no rshunt, had not finished when rshunt was chosen.
 - **The planted PreAmp2 fault could not be caught.** It edited one load resistor in spice/preamp2.spice, but every bench simulates the extraction of the drawn core, which never reads that file, so offset_systematic read the same 0.33 mV with and without it. The circuit fault now sits in a block that stays schematic (the coarse buffer's Miller capacitor, caught by its phase margin row at 44 degrees).
+- **The crossings.** `make crossings` ran cmp_delay, rampbuf, trim, droop and offset at seven crossings of the specification's ranges (doc/crossings.md, extracted core). The comparator delay misses at the slow, hot, low-supply crossing (23.01 ns), with wcs passives at ff and 85 C (20.33 ns) and at tt (20.00 ns); the droop misses at ff, 85 C with either low supply (0.37 LSB) or wcs passives (0.20 LSB). Trim margin (13.8 codes or more) and the systematic offset hold at every crossing. In that run rampbuf did not finish at ss_cold_bcs within signoff's time limit while the machine also ran CI, which left the rampbuf rows without crossing figures, and reset_offset at the slow-hot crossing was stopped before it ran. Both are listed in signoff/pending.
 
 ## Drawn column core
 
