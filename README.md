@@ -36,7 +36,7 @@ Thoramp is a 10-bit column-parallel two-step single-slope ADC for the column rea
 
 ## Results
 
-All figures below come from `signoff run signoff/thoramp.toml` and `signoff run signoff/thoramp_core.toml` in .ci/run on a clean clone of commit 883e566. The column core is simulated as the capacitance-only extraction of its drawn layout; the ramp generator, the bench pixel and the sequencer's kit cells are schematic. The conversion benches (convert, dc, top, reset_offset) run the sequencer as its RTL through d_cosim, with kit buffer cells on every output; the power bench runs the column logic as the kit's transistor-level cells; `make record-cells` records one whole conversion with the column logic as kit cells (doc/records/convert_cells_tt.md: code 513, the same code as the RTL run of convert, in 56 minutes of CPU).
+All figures below come from `signoff run signoff/thoramp.toml` and `signoff run signoff/thoramp_core.toml` in .ci/run on a clean clone of commit 883e566. That run ended SIGNOFF FAIL for one reason only: signoff/pending still listed the stretch row sequencer_power_reported, which gates nothing, and a pending row under which nothing fails is an error. The next commit removed the row and changed only the order in which the benches start. The column core is simulated as the capacitance-only extraction of its drawn layout; the ramp generator, the bench pixel and the sequencer's kit cells are schematic. The conversion benches (convert, dc, top, reset_offset) run the sequencer as its RTL through d_cosim, with kit buffer cells on every output; the power bench runs the column logic as the kit's transistor-level cells; `make record-cells` records one whole conversion with the column logic as kit cells (doc/records/convert_cells_tt.md: code 513, the same code as the RTL run of convert, in 56 minutes of CPU).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
