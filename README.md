@@ -36,7 +36,7 @@ Thoramp is a 10-bit column-parallel two-step single-slope ADC for the column rea
 
 ## Results
 
-All figures below come from `signoff run signoff/thoramp.toml` and `signoff run signoff/thoramp_core.toml` in .ci/run on a clean clone of commit 883e566. That run ended SIGNOFF FAIL for one reason only: signoff/pending still listed the stretch row sequencer_power_reported, which gates nothing, and a pending row under which nothing fails is an error. The next commit removed the row and changed only the order in which the benches start. The column core is simulated as the capacitance-only extraction of its drawn layout; the ramp generator, the bench pixel and the sequencer's kit cells are schematic. The conversion benches (convert, dc, top, reset_offset) run the sequencer as its RTL through d_cosim, with kit buffer cells on every output; the power bench runs the column logic as the kit's transistor-level cells; `make record-cells` records one whole conversion with the column logic as kit cells (doc/records/convert_cells_tt.md: code 513, the same code as the RTL run of convert, in 56 minutes of CPU).
+All figures below come from `signoff run signoff/thoramp.toml` and `signoff run signoff/thoramp_core.toml` in .ci/run on a clean clone of commit 883e566. That run ended SIGNOFF FAIL for one reason only: signoff/pending still listed the stretch row sequencer_power_reported, which gates nothing, and a pending row under which nothing fails is an error. The next commit removed the row and changed only the order of the bench entries in signoff/thoramp.toml. The column core is simulated as the capacitance-only extraction of its drawn layout; the ramp generator, the bench pixel and the sequencer's kit cells are schematic. The conversion benches (convert, dc, top, reset_offset) run the sequencer as its RTL through d_cosim, with kit buffer cells on every output; the power bench runs the column logic as the kit's transistor-level cells; `make record-cells` records one whole conversion with the column logic as kit cells (doc/records/convert_cells_tt.md: code 513, the same code as the RTL run of convert, in 56 minutes of CPU).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ make setup convert      # installs the Python packages, builds the sequencer and
 make test               # pytest, then `signoff run` on signoff/thoramp_core.toml and signoff/thoramp.toml
 ```
 
-`signoff` is the machine's sign-off command and a tool this project needs; it runs the benches at every corner, draws nothing and holds each figure to the specification. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. On 8 cores the whole `make test` took about 70 minutes in the run above, most of it the conversion benches on the extracted core and the power bench, whose column logic runs as transistors; the longest benches now start first.
+`signoff` is the machine's sign-off command and a tool this project needs; it runs the benches at every corner, draws nothing and holds each figure to the specification. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. On 8 cores the whole `make test` took about 70 minutes in the run above, most of it the conversion benches on the extracted core and the power bench, whose column logic runs as transistors and takes about 27 minutes alone.
 
 Outside CI:
 
