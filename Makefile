@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/thoramp.toml
 PYTHON ?= python3
 
-.PHONY: all setup convert test pytest signoff crossings clean
+.PHONY: all setup convert test pytest signoff crossings seq-flow clean
 
 all: seq
 
@@ -29,6 +29,11 @@ signoff: seq layout
 	$(SIGNOFF) run $(CONFIG)
 
 test: pytest signoff
+
+# SEQUENCER FLOW
+# The stock OpenROAD flow as seq_flow runs it, and a picture of the routed block.
+seq-flow:
+	$(PYTHON) flow/seq_flow.py --png doc/seq_layout.png
 
 # CROSSINGS
 # The short block benches at the crossings of the specification's ranges, and

@@ -28,6 +28,10 @@ Each entry is a failure met while designing the first transistor-level cut, with
 - **A pin-to-pin assign.** Yosys leaves `s_bw = fine` as an assign, which a SPICE subcircuit cannot express, so `insbuf` places a buffer cell there.
 - **Testbench race.** The start cycle was recorded before the cycle counter moved on the same edge, so every check was one cycle off. It is recorded 0.5 ns after the edge.
 
+- **Density rules in the stock flow's DRC.** The stock minimal deck reports 15 global density errors on the routed sequencer (Activ, GatPoly, Metal1 to TopMetal2). Density is judged on the whole die after fill, so seq_flow runs the same deck with densityRules=false and reads 0; the maximal deck without density, run once outside CI, also reads 0.
+- **The asynchronous comparator input.** comp has no clock of its own, so the SDC bounds its wire to the comparator register at 2 ns with no hold check. That bound is the worst setup path (1.55 ns of slack at the slow corner). Port delays count from the ideal clock edge, so the flow adds hold buffers on the inputs.
+- **Sequencer power from the flow.** The flow's estimate of 128 uW (slow) to 196 uW (fast) uses OpenSTA's default switching activity and counts the gated registers as clocked every cycle, far above the plan's 35 uW. The stretch row prints it; an estimate from the bench's own activity is not built.
+
 ## Whole column
 
 - **NMOS pixel gates could not reset hard.** With body effect, an sg13_hv NMOS reset gate at 3.3 V left the floating diffusion soft-reset and drifting, so the line's reset level sat 200 mV below the replica's. The bench pixel uses PMOS reset and transfer gates, which give a hard reset at 2.5 V.
