@@ -10,6 +10,8 @@ all: seq
 -include flow/seq.mk
 -include flow/records.mk
 -include flow/layout.mk
+-include flow/model.mk
+-include flow/datasheet.mk
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

@@ -39,7 +39,7 @@ is not built yet.
      - sh_delay as a gap from S_H to S_C: a 95 % input with sh_delay = 2 reads 29 LSB low; clamping the gap gives missing codes.
      - serious
      - S_C opens at the registered decision and S_H sh_delay cycles later, forced open by the end of cycle 51.
-     - tests/test_seq_rtl.py (Icarus bench, decisions at taps 30 to 32 at every setting, RTL and synthesised gates); top converts 99 % of full scale with sh_delay = 3 on transistors (top_code_error at tt, top_over_flags at every corner). Planned: model linearity at every setting.
+     - tests/test_seq_rtl.py (Icarus bench, decisions at taps 30 to 32 at every setting, RTL and synthesised gates); top converts 99 % of full scale with sh_delay = 3 on transistors (top_code_error at tt, top_over_flags at every corner); seq_tb checks S_H at every setting for decisions up to tap 32; the linearity bench's calibration converts a full ramp at every setting at every corner.
    * - R5
      - An input 1 LSB above a coarse boundary: a slow comparator latches its stale coarse state as the first fine code, 17 LSB low.
      - serious
@@ -54,7 +54,7 @@ is not built yet.
      - A 1022 LSB input misses the last coarse registration and was flagged over with a correct code.
      - minor
      - over is set from the result.
-     - tests/test_seq_rtl.py (1022 LSB with a late comparator). Planned: model conversion at 1022 LSB.
+     - seq_tb (sequencer_bench): a late decision forced at 1022.5 LSB around the column model reads 1022 without over; tests/test_seq_rtl.py (1022 LSB with a late comparator).
    * - R8
      - A 9 um² coarse unit gives 0.57 to 0.61 % sigma.
      - minor
@@ -168,8 +168,8 @@ is not built yet.
    * - V5
      - The offset benches judge the coarse-phase trip; the code is formed after S_C opens and S_H and S_BW switch, where the threshold sits about 4.4 LSB lower at mid-scale at tt.
      - minor
-     - Planned: an offset measurement in the fine-phase configuration.
-     - Listed in signoff/pending (fine_phase_offset); convert and top include it in their absolute error (6.1 and 7.2 LSB at tt).
+     - The model's block runs measure the threshold in the fine-phase configuration (model/comparator.sp, offset_fine) and the shift S_C leaves on P2 as it opens (model/hold.sp), at every corner.
+     - dc's model rows: the model, with both, converts the four sampled DC inputs within model_agreement's 2 LSB of the transistors (1 LSB at tt, ``signoff sim signoff/thoramp.toml dc --corner tt``); convert and top include the offset in their absolute error (6.1 and 7.2 LSB at tt).
    * - V6
      - droop held the comparator near its threshold, a case that never lasts a conversion; a bright input moves PreAmp2's stored difference by 0.135 LSB at ff_hot.
      - minor

@@ -69,10 +69,22 @@ def test_dc_endpoint_figures(tmp_path):
     plan = [(1.5, 1.0, 512, 0)] + [(1.5, 1.5 - level, round(1.01 * level / LSB) + 4, 0)
                                    for level in signals]
     plan[3] = (plan[3][0], plan[3][1], plan[3][2] + 2, 0)
-    values = dc.figures(conversions(record(tmp_path / "d.dat", plan)))
+    items = conversions(record(tmp_path / "d.dat", plan))
+    values = dc.transistor_figures(items[1:])
     assert values["gain_error_pct"] == pytest.approx(1.0, abs=0.15)
     assert values["code_error_lsb"] == pytest.approx(2.0, abs=0.6)
     assert values["over_flags"] == 0
+
+
+def test_dc_model_rows_need_a_signoff_run(tmp_path, monkeypatch):
+    signals = [950e-3, 50e-3, 513 * LSB, 511 * LSB]
+    plan = [(1.5, 1.0, 512, 0)] + [(1.5, 1.5 - level, round(level / LSB), 0) for level in signals]
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasurementError):
+        dc.figures(conversions(record(tmp_path / "d.dat", plan)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        dc.figures(conversions(record(tmp_path / "d.dat", plan)))
 
 
 def test_missing_valid_fails(tmp_path):

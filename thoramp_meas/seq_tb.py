@@ -1,0 +1,102 @@
+"""Build and run the sequencer's testbench around the column model, and print its two counts.
+
+Run from the project's root as `python3 -m thoramp_meas.seq_tb`. It works in
+$SIGNOFF_DIR when signoff sets it, and in a temporary folder otherwise.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from flow.clock_gate_model import clock_gate_model
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = ["tests/cases/seq_tb.sv", "model/thoramp_model.sv", "rtl/thoramp_seq.sv"]
+COUNTS = ["failures", "reset_x_outputs"]
+BUILD_SECONDS = 60
+RUN_SECONDS = 120
+
+
+class BenchError(RuntimeError):
+    """A build, run or output that gives no counts."""
+
+
+def counts(output):
+    """Each count printed exactly once as 'name = N'; a garbled, repeated or missing one fails."""
+    found = {}
+    for line in output.splitlines():
+        for name in COUNTS:
+            if not re.match(rf"\s*{name}\b", line):
+                continue
+            match = re.fullmatch(rf"{name} = (\d+)", line.strip())
+            if not match:
+                raise BenchError(f"garbled count line: {line!r}")
+            if name in found:
+                raise BenchError(f"{name} printed twice")
+            found[name] = int(match.group(1))
+    missing = [name for name in COUNTS if name not in found]
+    if missing:
+        raise BenchError(f"no {' or '.join(missing)} in the bench output")
+    return found
+
+
+def report_lines(output):
+    """The bench's lines other than the counts, with '=' taken out so that none reads as a figure."""
+    return [line.replace("=", ":") for line in output.splitlines()
+            if line.strip() and not any(re.match(rf"\s*{name}\b", line) for name in COUNTS)]
+
+
+def run(command, folder, seconds):
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                                timeout=seconds)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{Path(command[0]).name} timed out after {seconds} s") from error
+    if result.returncode != 0:
+        raise BenchError(f"{Path(command[0]).name} exited with {result.returncode}:\n"
+                         f"{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
+    return result.stdout
+
+
+def simulate(folder):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if not (iverilog and vvp):
+        raise BenchError("iverilog or vvp is not installed")
+    stdcell = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref"
+               / "sg13g2_stdcell")
+    gate = folder / "sg13g2_slgcp_1.v"
+    try:
+        gate.write_text(clock_gate_model(stdcell))
+    except (OSError, SystemExit) as error:
+        raise BenchError(f"no clock gate model from the kit: {error}") from error
+
+    binary = folder / "seq_tb.vvp"
+    run([iverilog, "-g2012", "-s", "seq_tb", "-o", str(binary),
+         *[str(ROOT / source) for source in SOURCES], str(gate)], folder, BUILD_SECONDS)
+    return run([vvp, "-n", str(binary), "+noise=0", "+seed=1"], folder, RUN_SECONDS)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    with tempfile.TemporaryDirectory(prefix="seq_tb_") as scratch:
+        folder = Path(folder) if folder else Path(scratch)
+        try:
+            output = simulate(folder)
+            (folder / "seq_tb.log").write_text(output)
+            found = counts(output)
+        except BenchError as error:
+            print(f"seq_tb: {error}", file=sys.stderr)
+            return 1
+    for line in report_lines(output):
+        print(line)
+    for name in COUNTS:
+        print(f"{name} = {found[name]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -60,6 +60,10 @@ Each entry is a failure met while designing the first transistor-level cut, with
 - **The power bench stopped where S_C opens.** With the column logic as transistors, the transient stopped with a time step too small at 2.37 us, the decision of its mid-scale input, on the extracted core and the new buffers. `rshunt=1e13` lets it through (run at tt: 83.1 uW for the column and 990 uW for the ramp generator). A second variant, maxord=2 with tighter tolerances and no rshunt, had not finished when rshunt was chosen.
 - **The planted PreAmp2 fault could not be caught.** It edited one load resistor in spice/preamp2.spice, but every bench simulates the extraction of the drawn core, which never reads that file, so offset_systematic read the same 0.33 mV with and without it. The circuit fault now sits in a block that stays schematic (the coarse buffer's Miller capacitor, caught by its phase margin row at 44 degrees).
 - **The crossings.** `make crossings` ran cmp_delay, rampbuf, trim, droop and offset at seven crossings of the specification's ranges (doc/crossings.md, extracted core). The comparator delay misses at the slow, hot, low-supply crossing (23.01 ns), with wcs passives at ff and 85 C (20.33 ns) and at tt (20.00 ns); the droop misses at ff, 85 C with either low supply (0.37 LSB) or wcs passives (0.20 LSB). Trim margin (13.8 codes or more) and the systematic offset hold at every crossing. In that run rampbuf did not finish at ss_cold_bcs within signoff's time limit while the machine also ran CI, which left the rampbuf rows without crossing figures, and reset_offset at the slow-hot crossing was stopped before it ran. Both are listed in signoff/pending.
+- **Noise, delay and droop against C_D and PreAmp1's current.** Two variants of the drawn core were built in a copy of the project (DRC clean, LVS match) and run with `signoff sim` on their extraction; neither is committed.
+  - C_D at 1 pF a side (9.6 by 68.92 um, the core 527.7 um tall): input noise 281 uV at 27 C and 304 uV at 85 C (the auto-zero term fell from 183 to 127 uV at 85 C), droop 0.070 LSB at ff_hot, but cmp_delay 21.05 ns at ss_cold (tap 1, vrt 50 mV high) against 20.33 ns, because PreAmp1's outputs carry the larger plates, and reset_offset's code shift 8.7 LSB at tt against 0.75 LSB, because the auto-zero's time constant doubled. Flipping C_D's plates (the bottom plate on PreAmp2's side) left the delay at 19.46 ns at tap 16 (19.52 ns unflipped) and moved the threshold by 3.5 LSB.
+  - C_D at 1 pF with PreAmp1's tail at 10 uA: 279 and 301 uV, cmp_delay 20.28 ns at ss_cold, for 6.6 uW more column power.
+  The drawn core keeps C_D at 0.5 pF and PreAmp1 at 8 uA. What remains of the noise is mostly the coarse line held on P2 (161 uV at 85 C). A .noise of the line at tap 16 with per-device sums gives about 15 % of the line's noise power to the coarse buffer's input pair, 12 % to its mirror, 6 % to Rz, 16 % to the tree's switches and about 30 % to the string, so halving that term needs a quieter and wider-band buffer and a lower-impedance string and tree together, all of it ramp generator power.
 
 ## Drawn column core
 
@@ -97,3 +101,18 @@ Figures are from `signoff sim` of rampbuf, trim, ladder and noise, with the gene
 - **ftrim 31 no longer right.** After the re-range, ftrim = 31 made the fine step about 8 % large and the boundary step read 4 to 7 codes. The conversion benches run at ftrim = 16, beside the trim bench's 15.1 to 17.1.
 - **The kit-cell conversion record.** `v(xdut.xcol.s_r)` does not exist, because s_r is a port of the column; the node is `xdut.s_r`. That cost one 50-minute run. At reltol 1e-3 that deck also stopped with a time step too small at 1.57 us, so it runs at 1e-4 and takes 56 minutes of CPU.
 - **A flat offset on the extracted core.** The extracted core converts about 6 to 7 LSB low at tt and ss_cold (convert, top, reset_offset). It is within the 8 LSB rows of convert and top, with little margin. Most of it is S_C's injection when it opens at the decision, which the coarse-phase offset benches do not see (listed as fine_phase_offset).
+
+## Column model and calibration
+
+The model (model/thoramp_model.sv) runs in Icarus around the product's sequencer, with its parameters from block runs of the same corner (model/README.md).
+
+- **String `case` in Icarus.** A `case` on strings compared wrongly ("VVP ERROR %cmp/u operand width mismatch"), so the parameter file was never read. Records are told apart with `if` and `==`.
+- **`$isunknown` in Icarus** returned 1 on a concatenation of known signals, which skipped every node update. An XOR reduction compared with `1'bx` replaces it.
+- **The comparator timer hung.** A timer built with `fork`/`join_none` inside an automatic task hung vvp. A named wait block, disabled when the timer is retimed, replaces it.
+- **The hold on the first fine edge.** With no coarse decision, S_C opens on the same edge as the fine line's first step. The model applied P3's move and then the hold, so a late decision forced at 1022.5 LSB read 1023 with over (found by seq_tb). The hold is now taken before P3 moves, because the switch is far faster than the fine buffer.
+- **The ramp generator's operating point at ss_cold** needed gmin stepping and 128 s a run. The taps now come from the ladder alone (trees off, trim gates at vdda) and each buffer's DC transfer, in 13 s, with the same taps at tt.
+- **Transient step.** ngspice takes its largest step from tstep, so `tran 0.1n` forced 0.1 ns steps. The comparator deck runs at 0.5 ns, which halved its CPU.
+- **Sweep bias.** A sweep through the threshold reads late by its rate times the chain's delay (about 1.2 mV at 24 uV/ns in the fine phase), so the threshold is extrapolated from a fast and a slow sweep to zero rate.
+- **Duplicate blocks.** Including spice/ramp_gen.spice in a command deck pulled its blocks in a second time beside the netlist's. The ramp deck instantiates the blocks itself.
+- **The S_H delay chosen on noise.** With sh_delay of 1 or more, a decision at tap 32 still opens S_H with S_C (the clamp in cycle 51), so the last coarse interval alone carries S_H's early shift, 0.65 LSB at tt. Calibration first compared the four settings on ramps of 4 conversions a code, whose largest DNL (0.75 LSB in every setting) was set by the count, and took sh_delay 1 at tt; the final ramp then read 0.82 LSB at code 986. The settings are now compared on 8 conversions a code, and tt takes sh_delay 0 (0.50 LSB).
+- **Forcing the comparator in seq_tb.** In Icarus, forcing `dut.sequencer.comp` also forces the model's own comp variable, because the two are collapsed, and a release brings back its last assigned value. The bench forces only from 5 ns after a rising edge to 5 ns after the next falling edge, so exactly one registered sample is shaped.
