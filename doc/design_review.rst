@@ -6,7 +6,8 @@ through it, and a second reading of the plan and the specification followed
 (R1 to R12, S1 to S5). The built netlists and their runs were then read
 against the specification (R13 to R20), and once the column core was drawn, a
 reading that had no part in it worked cases through the drawn and extracted
-core and its benches (V1 to V7). The table keeps each finding, its severity, the fix (or why there is none) and
+core and its benches (V1 to V7). Building the column model, its calibration
+and the sequencer's testbench and flow found M1 to M3. The table keeps each finding, its severity, the fix (or why there is none) and
 the test or run that covers it. A run is named by its signoff bench
 (``signoff sim signoff/thoramp.toml BENCH``); *planned* marks a test whose part
 is not built yet.
@@ -163,7 +164,7 @@ is not built yet.
    * - V4
      - S_C's injection leaves a bow of 0.45 to 0.87 LSB over the taps, because its dummy turns on 1.3 to 1.8 ns before S_C is off.
      - minor
-     - Planned: drive the dummy after S_C opens and size it near half of S_C; the model carries the error per tap.
+     - Planned: drive the dummy after S_C opens and size it near half of S_C. The model carries the error per tap from its block run (model/hold.sp, S_C opened on 0.55, 1.0 and 1.45 V).
      - Listed in signoff/pending (held_level_bow).
    * - V5
      - The offset benches judge the coarse-phase trip; the code is formed after S_C opens and S_H and S_BW switch, where the threshold sits about 4.4 LSB lower at mid-scale at tt.
@@ -180,3 +181,18 @@ is not built yet.
      - minor
      - None in this revision: PreAmp2 18 to 12.4 uA would save 7 uW for 0.6 ns of delay, which ss_cold does not have.
      - power at tt (column_power): 83.1 uW.
+   * - M1
+     - With sh_delay of 1 or more, a decision at tap 32 opens S_H together with S_C (S_H is forced open in cycle 51), so the last coarse interval alone carries S_H's early shift (0.65 LSB at tt). Calibration compared the settings on ramps of 4 conversions a code, whose largest DNL was set by the count, took sh_delay 1 at tt, and the final ramp read 0.82 LSB of DNL at code 986.
+     - serious
+     - The calibration compares the four settings on ramps of 8 conversions a code; tt then takes sh_delay 0.
+     - linearity at every corner (dnl, inl, missing_codes): 0.50, 0.62 and 0.50 LSB of DNL (``signoff sim signoff/thoramp.toml linearity --corner tt,ss_cold,ff_hot``).
+   * - M2
+     - The model took the hold after P3's first fine step when S_C opened on the edge that starts the fine phase (no coarse decision), so a late decision at 1022.5 LSB read 1023 with over.
+     - serious
+     - The hold is taken before P3 moves, because the switch is far faster than the fine buffer.
+     - seq_tb (sequencer_bench): the forced late decision at 1022.5 LSB reads 1022 without over.
+   * - M3
+     - The planted circuit fault (the coarse buffer's Miller capacitor) moves no figure of the model, so no planted fault guarded the model rows.
+     - minor
+     - tests/faults/ladder_unit_length.patch draws one coarse unit 6.5 um long instead of 6 um.
+     - signoff's faults check (ladder_unit_length, dnl): on a patched copy the linearity bench read 0.95 LSB of DNL and 1.79 LSB of INL at tt against 0.50 and 0.71.

@@ -14,7 +14,7 @@ from .linearity import code_density, ramp_inputs_lsb
 from .model_run import characterise, converter, model_in, print_figures, run_folder
 from .waveform import MeasurementError
 
-LINEARITY_HITS = 16
+LINEARITY_HITS = 32
 SEED = 1
 
 

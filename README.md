@@ -33,6 +33,7 @@ Thoramp is a 10-bit column-parallel two-step single-slope ADC for the column rea
 | column | spice/column.spice | column_core with the synthesised column logic as kit cells |
 | thoramp | spice/thoramp.spice, spice/thoramp_rtl.spice | whole converter: sequencer, ramp generator, column |
 | sequencer | rtl/thoramp_seq.sv | shared part and column part, synthesised to sg13g2_stdcell |
+| model | model/thoramp_model.sv, thoramp_model/ | timed real-number model of one column around the sequencer RTL, with its parameters from block runs of the same corner |
 
 ## Results
 
@@ -64,9 +65,18 @@ All figures below come from `signoff run signoff/thoramp.toml` and `signoff run 
 | Droop of PreAmp2's floating inputs after a bright input (project row) | ≤ 0.1 LSB | 0.03 | 0.01 | **0.135** | droop |
 | Drawn core: DRC errors, LVS | 0, match | | | | thoramp_core |
 | Column pitch (stretch row) | ≤ 10 um | **24.1** | | | thoramp_core |
-| DNL, INL, missing codes, SNDR, model agreement, sequencer bench and flow | | not built | | | model (pending) |
+| DNL after calibration (model) | ≤ 0.8 LSB | 0.70 | 0.55 | 0.31 | `make linearity`, d029fc6 |
+| INL after calibration (model) | ≤ 1.5 LSB | 0.69 | 0.81 | 0.58 | `make linearity`, d029fc6 |
+| Missing codes after calibration (model) | 0 | 0 | 0 | 0 | `make linearity`, d029fc6 |
+| SNDR, 95 % sine (model, stretch row) | ≥ 58 dB | 59.4 | 58.4 | 58.5 | sndr, d029fc6 |
+| Model against transistors, four DC codes | ≤ 2 LSB | 1 | | | dc at tt, d029fc6 |
+| Nine model DC codes after an endpoint fit | ≤ 3 LSB | 0.88 | | | dc at tt, d029fc6 |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | seq_tb, d029fc6 |
+| Sequencer setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 1.55 / 0.11 | | | seq_flow, 0b5ef3f |
+| Sequencer routing and DRC violations | 0 | 0 | | | seq_flow, 0b5ef3f |
+| Sequencer power, the flow's estimate (stretch row) | ≤ 35 uW | **196** | | | seq_flow, 0b5ef3f |
 
-Figures in bold miss their limit; each such row, with its reason, stands in signoff/pending, which CI prints before the sign-off runs. So does every row of the specification not built yet. `make crossings` runs the short block benches at seven crossings of the specification's ranges and writes doc/crossings.md; the comparator delay misses there too (23.0 ns at the slow, hot, low-supply crossing).
+The transistor rows above are from the clean-clone run of 883e566; the model and sequencer rows are from `signoff sim` of the benches named, at the commits named, on tt, ss_cold and ff_hot (dc's model rows at tt only). Figures in bold miss their limit; each such binding row, with its reason and its recorded attempts, stands in signoff/pending, which CI prints before the sign-off runs. `make crossings` runs the short block benches at seven crossings of the specification's ranges and writes doc/crossings.md; the comparator delay misses there too (23.0 ns at the slow, hot, low-supply crossing).
 
 ## Running it
 
@@ -79,6 +89,8 @@ make test               # pytest, then `signoff run` on signoff/thoramp_core.tom
 
 `signoff` is the machine's sign-off command and a tool this project needs; it runs the benches at every corner, draws nothing and holds each figure to the specification. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. On 8 cores the whole `make test` took about 70 minutes in the run above, most of it the conversion benches on the extracted core and the power bench, whose column logic runs as transistors and takes about 27 minutes alone.
 
+The model runs in Icarus Verilog (`iverilog -g2012`). Each model bench (linearity, sndr, and the post of dc) runs its own block simulations at its corner through signoff's header and netlist before the model converts, and calibrates the column from its codes (doc/datasheet.md gives the procedure). seq_tb runs the sequencer's self-checking testbench around the model, and seq_flow takes the sequencer through the kit's stock OpenROAD flow in $FLOW_HOME.
+
 Outside CI:
 
 | Target | What it does |
@@ -86,3 +98,6 @@ Outside CI:
 | `make layout`, `make layout-png` | draws build/layout/column_core.gds (never committed) and renders doc/column_core_layout.png |
 | `make crossings` | the short block benches and reset_offset at the crossings of the specification's ranges, into doc/crossings.md |
 | `make records` | one conversion with the column logic as kit cells, and forced late and early coarse decisions at ss_cold, into doc/records/ |
+| `make linearity` | full-code linearity of the calibrated model at every corner (64 conversions a code), into doc/linearity.md with transfer.png, linearity.png and comparator_delay.png |
+| `make noise-plot` | the noise bench at tt, into doc/noise.md and noise.png |
+| `make seq-flow` | the sequencer through the stock flow, with doc/seq_layout.png |

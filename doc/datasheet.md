@@ -2,7 +2,7 @@
 
 Thoramp is a 10-bit two-step single-slope ADC for one column of a CMOS image sensor, on IHP SG13G2. It samples the pixel with output-offset-storage correlated double sampling, resolves 5 coarse bits on a shared coarse ramp and 6 fine bits on a shared fine ramp that spans two coarse steps, and combines them with ±16 LSB of redundancy. One conversion takes 117 cycles of the 20 MHz clock from start to valid.
 
-The column core (comparator chain, C_S, C_H, C_D, switches and their drivers) is drawn by layout/column_core.py and simulated as its capacitance-only extraction. The ramp generator, the bench pixel and the shared sequencer stay schematic. Figures come from ngspice with the kit's models, and the run that made each one is named beside it.
+The column core (comparator chain, C_S, C_H, C_D, switches and their drivers) is drawn by layout/column_core.py and simulated as its capacitance-only extraction. The ramp generator, the bench pixel and the shared sequencer stay schematic. Transistor figures come from ngspice with the kit's models. Linearity and SNDR come from a timed real-number model of the column (model/thoramp_model.sv, in Icarus) whose parameters are taken from short block runs of the extracted core and the ramp generator at the same corner, and which runs the product's own sequencer RTL. The source and the run of every figure are named beside it.
 
 ## Pins
 
@@ -38,16 +38,88 @@ The coarse line holds tap 32 through the fine phase and returns to tap 0 in cycl
 
 vrt must sit within ±50 mV of the column's pixel reset level, which is what the spread of reset levels across an array needs. The decision point is P1 = vcm1 + alpha (V_CT − V_reset), so a vrt off the reset level makes PreAmp1 decide with its tail split unevenly. cmp_delay judges both ends of the window at every corner, and reset_offset converts the same input with vrt 0.1 V above and below the reset level at tt.
 
-## Characteristics
-
-The measured figures, each with the bench and corner that made it, are in the results table of the README, from `signoff run` in .ci/run on a clean clone of commit 883e566. The figures below come from the same run unless a record is named. Rows of the specification not built yet (linearity, SNDR, the model, the sequencer's bench and flow) and figures not yet met are listed in signoff/pending.
-
-| Item | Value | Source |
-|---|---|---|
-| Column core size | 24.1 um by 493 um, 11,895 um² | drawn layout (`signoff run signoff/thoramp_core.toml`) |
-| Fine step range | 1.05 to 1.29 LSB at vrf over ftrim 0 to 31, 0.73 to 0.74 % a code | rampbuf and trim, schematic generator with the extracted core |
-| Ramp buffers | coarse 220 uA, 90 to 110 MHz, phase margin 62.9° or more at 3.0 and 3.6 pF; fine 70 uA | rampbuf, schematic generator |
-
 ## Calibration
 
-Foreground calibration (fine-range trim from the fine code span of one coarse step, then the best sh_delay setting) is a production procedure on the timed model, which is not built yet. The transistor benches run at ftrim = 16 and sh_delay = 1 (top runs sh_delay = 3). The trim bench of the same run reads the code that makes the fine step at P2 one coarse LSB as 15.1 at tt, 13.5 at ss_cold and 17.1 at ff_hot on the extracted core, so a fixed ftrim = 16 leaves up to about 2 % of fine gain error at the corners, which calibration removes.
+ftrim and sh_delay are static pins, set once per column on the test floor from the column's codes alone. The procedure below is the one the linearity and sndr benches run on the model (thoramp_meas/calibration.py).
+
+1. Set sh_delay = 0. Apply a slow input ramp from a few LSB below zero to a few LSB above full scale, with 4 conversions a code, once at ftrim = 8 and once at ftrim = 24.
+2. In each coarse interval, take the codes of the inputs 8 to 24 LSB past the interval's start (clear of the boundaries), and fit the mean input of each code against the code. The slope is the fine step at P2 in coarse LSB, and 32 over it is the fine code span of one coarse step. Intervals more than 3 % from the median are dropped.
+3. Interpolate geometrically between the two ftrim settings for the code whose fine step is one LSB, convert the ramp at that code and its two neighbours, and keep the one closest to one LSB.
+4. At that ftrim, convert the ramp at each sh_delay from 0 to 3 with 8 conversions a code, take DNL and INL by code density, and keep the setting with the most margin to 0.8 LSB of DNL and 1.5 LSB of INL (the lower setting on a tie).
+
+sh_delay matters mostly at the top of the range. With sh_delay of 1 or more, a decision at tap 32 still opens S_H together with S_C (S_H is forced open in cycle 51), so the last coarse interval alone carries S_H's early shift, about 0.6 LSB; step 4 weighs that against the other taps.
+
+| Corner | ftrim found | sh_delay found | Fine step at the chosen ftrim |
+|---|---|---|---|
+| tt | 15 | 0 | 1.0022 LSB |
+| ss_cold | 14 | 1 | 1.0020 LSB |
+| ff_hot | 17 | 0 | 1.0011 LSB |
+
+Run: `signoff sim signoff/thoramp.toml linearity sndr --corner tt,ss_cold,ff_hot` at commit d029fc6 (linearity bench, model with the ladder of mismatch seed 7). The trim bench (transistors) reads the same codes within one: 15.1 at tt, 13.5 at ss_cold and 17.1 at ff_hot.
+
+## Characteristics
+
+Transistor figures are from `signoff run` in .ci/run on a clean clone of commit 883e566, the last whole run whose figures were read here. Model figures are from the `signoff sim` runs named in each row. Rows of the specification that miss their limit are listed in signoff/pending with their reasons and recorded attempts.
+
+| Item | Limit | tt | ss_cold | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|
+| Conversion time, start to valid | ≤ 6.0 us | 5.851 us | 5.851 us | 5.851 us | extracted core | convert, 883e566 |
+| Mid-scale code error, CDS, offset and gain included | ≤ 8 LSB at tt | 6.09 LSB | | | extracted core | convert, 883e566 |
+| DC error after an endpoint fit (95 %, 5 %, 511 and 513 LSB) | ≤ 3 LSB | 0.83 | 0.06 | 0.88 | extracted core | dc, 883e566 |
+| Gain error (reported) | ±1 % | 0.14 % | 0.02 % | 0.06 % | extracted core | dc, 883e566 |
+| Comparator delay, 2 LSB past, worst of taps 1, 16, 31 and vrt ±50 mV | ≤ 20 ns | 18.69 ns | **20.33 ns** | 17.61 ns | extracted core | cmp_delay, 883e566 |
+| Offset, sigma of 30 fixed-seed samples | ≤ 3 mV | 2.62 mV | | | extracted core | offset, 883e566 |
+| Input noise at 27 C / 85 C (.noise estimate) | ≤ 300 uV | **309 / 333 uV** | | | extracted core | noise, 883e566 |
+| Column power, logic as kit cells | ≤ 100 uW | 82.9 uW | | | extracted core | power, 883e566 |
+| Ramp generator power (reported) | ≤ 1000 uW | 989 uW | | | schematic | power, 883e566 |
+| Coarse / fine buffer phase margin | ≥ 60° | 66.0 / 74.6° | 62.9 / 78.7° | 64.9 / 70.2° | schematic | rampbuf, 883e566 |
+| DNL after calibration | ≤ 0.8 LSB | 0.70 | 0.55 | 0.31 | model | `make linearity`, d029fc6 |
+| INL after calibration | ≤ 1.5 LSB | 0.69 | 0.81 | 0.58 | model | `make linearity`, d029fc6 |
+| Missing codes after calibration | 0 | 0 | 0 | 0 | model | `make linearity`, d029fc6 |
+| SNDR, 95 % sine, 4096 samples (stretch) | ≥ 58 dB | 59.4 dB | 58.4 dB | 58.5 dB | model | sndr, d029fc6 |
+| Model against transistors on the four DC codes | ≤ 2 LSB | 1 LSB | | | model and extracted core | dc at tt, d029fc6 |
+| Nine model DC codes after an endpoint fit | ≤ 3 LSB | 0.88 LSB | | | model | dc at tt, d029fc6 |
+
+DNL, INL and missing codes are from the record of `make linearity` (doc/linearity.md, 64 conversions a code after calibration); the linearity bench in CI runs the same procedure with 32 conversions a code. The largest DNL at tt and ss_cold is a narrow code at 1018: codes of the last few LSB below full scale are formed in the first fine steps, where a trip must be registered before the return can be, and the fine return takes about two cycles. The model rows of dc at ss_cold and ff_hot were not run before this revision of the datasheet; CI runs them at every corner.
+
+## Model parameters
+
+Each model bench runs these block simulations itself at its own corner (model/README.md lists the decks). From the linearity runs above:
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| alpha (P1 against P2) | 0.936 | 0.942 | 0.930 |
+| beta (P2 against P3) | 0.867 | 0.877 | 0.855 |
+| Coarse-phase threshold at P2 | +0.58 mV | +0.64 mV | +0.37 mV |
+| Fine-phase threshold at P2 | +1.46 mV | +1.46 mV | +1.35 mV |
+| S_C's shift on P2 at 0.55 / 1.0 / 1.45 V | −2.5 / −3.9 / −4.1 mV | −2.4 / −3.5 / −2.8 mV | −2.9 / −4.5 / −5.2 mV |
+| Coarse delay at 1, 2, 4, 16 LSB (mid-scale, vrt on the reset level) | 19.2, 16.2, 13.2, 8.7 ns | 20.5, 16.8, 13.7, 8.8 ns | 18.2, 15.5, 13.1, 9.2 ns |
+| Fine return delay with S_BW at 1 LSB | 96 ns | 97 ns | 95 ns |
+
+The fine return takes about two cycles against the one cycle that the sequencer's code adds back, and together with S_C's shift and the fine-phase threshold this is the 5 to 7 LSB by which codes read low before the endpoint fit.
+
+## Sequencer
+
+The sequencer (rtl/thoramp_seq.sv) is checked by seq_tb, a self-checking testbench around the column model in Icarus (66 conversions: every phase edge, starts while busy and in the done cycle, decisions at the first and last tap, late and early decisions, every sh_delay, over and zero codes, the code combination against the bench's own reference), with a reset test that counts unknown outputs. seq_flow takes it through the kit's stock OpenROAD flow (slow and fast corners, 5 % derate).
+
+| Item | Limit | Value | Run |
+|---|---|---|---|
+| seq_tb failures | 0 | 0 | seq_tb, d029fc6 |
+| Outputs unknown after reset | 0 | 0 | seq_tb, d029fc6 |
+| Worst setup slack, slow and fast, derated 5 % | ≥ 0 | 1.55 ns (slow) | seq_flow, 0b5ef3f |
+| Worst hold slack, slow and fast, derated 5 % | ≥ 0 | 0.11 ns (fast) | seq_flow, 0b5ef3f |
+| Routing and DRC violations (density rules excluded) | 0 | 0 | seq_flow, 0b5ef3f |
+| Sequencer power at 20 MHz, the flow's estimate (stretch) | ≤ 35 uW | **196 uW** (fast), 128 uW (slow) | seq_flow, 0b5ef3f |
+
+The flow's power estimate uses OpenSTA's default switching activity and counts the clock-gated registers as clocked every cycle, so it is far above what the column logic draws; an estimate from the testbench's activity is not built.
+
+## Plots
+
+The plots are made by make targets from the runs named in their records and are committed as small PNGs.
+
+| Plot | Target | Record |
+|---|---|---|
+| transfer.png, linearity.png (DNL and INL after calibration, every corner), comparator_delay.png | `make linearity` | doc/linearity.md |
+| noise.png (noise terms at 27 C and 85 C) | `make noise-plot` | doc/noise.md |
+| column_core_layout.png | `make layout-png` | the drawn core |
+| seq_layout.png | `make seq-flow` | the routed sequencer |
