@@ -71,6 +71,28 @@ def deck_header(folder):
     return header
 
 
+def calibrated(seed):
+    """This corner's block runs, then the model on the mismatched ladder, calibrated from its codes."""
+    from .calibration import calibrate
+    folder = run_folder()
+    _, mismatched = characterise(folder)
+    convert = converter(model_in(folder), mismatched, seed=seed)
+    calibration = calibrate(convert)
+    for line in calibration.lines():
+        print(f"calibration: {line}")
+    return folder, convert, calibration
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def bench_main(name, body):
+    """Run a model bench's body; a failed measurement or run ends it with exit code 1."""
+    try:
+        body()
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0
