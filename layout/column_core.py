@@ -90,6 +90,12 @@ QUIET = {"p1", "p2", "p3", "o1p", "o1n", "i2p", "i2n", "o2p", "o2n", "o3p", "o3n
          "pa1_tail", "co_dp", "co_dn", "co_nm", "co_x", "co_xb", "comp"}
 PAIRS = [("o1p", "o1n"), ("i2p", "i2n"), ("o2p", "o2n"), ("o3p", "o3n"), ("co_dp", "co_dn"), ("co_x", "co_xb")]
 PARTNER = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
+# Nets after PreAmp2 by the delay that a femtofarad costs them at ss_cold, most
+# costly first (x about 0.22 ns/fF, o3 0.05, o2 0.03). They take the nearest
+# slots and the tracks nearest their pins, in this order.
+SENSITIVE = ["co_x", "o3p", "o3n", "co_xb", "comp", "co_dp", "co_dn", "o2p", "o2n", "co_nm"]
+WIDE = {"o2p", "o2n", "o3p", "o3n"}  # two free tracks either side
+OFF_PATH = {"pa2_tail", "pa3_tail", "bwp", "bwn", "bw3p", "bw3n"}  # rows above the output stage
 PORTS = "pix vrc vrf vcm1 vcm2 ibias s_s s_r s_c s_h s_a s_bw comp vdda vdd vss".split()
 
 LAYERS = {
@@ -344,28 +350,21 @@ ROWS = [
             Mos("nmosHV", ("i2n", "sa_hv", "vcm2", "vss"), "s_a")]),
 
     # PreAmp2 and its bandwidth limit
-    (None, Ringed(matched_pair("nmos", ("o2n", "i2p", "pa2_tail", "vss"), ("o2p", "i2n", "pa2_tail", "vss"), "vss", "vss", "pa2_pair")
-     + [Mos("nmos", ("pa2_tail", "vbn", "vss", "vss"), "pa2_tail", fingers=8, split=2),
-        Mos("nmos", ("pa2_tail", "vbn", "vss", "vss"), "pa2_tail", fingers=8, split=2)])),
+    (None, Ringed(matched_pair("nmos", ("o2n", "i2p", "pa2_tail", "vss"), ("o2p", "i2n", "pa2_tail", "vss"), "vss", "vss", "pa2_pair"))),
     (None, [Resistors("pa2_load", "ABBA", {"A": ("vdd", "o2n"), "B": ("vdd", "o2p")})]),
     (None, [Mos("nmosHV", ("o2p", "bw_hv", "bwp", "vss"), "s_bw"),
             Mos("nmosHV", ("o2n", "bw_hv", "bwn", "vss"), "s_bw"),
             Mos("nmosHV", ("bwp", "bw_hvb", "vcm2", "vss"), "s_bw_hold"),
             Mos("nmosHV", ("bwn", "bw_hvb", "vcm2", "vss"), "s_bw_hold")]),
-    (None, [Mos("nmos", ("vss", "bwp", "vss", "vss"), "c_bw2"),
-            Mos("nmos", ("vss", "bwn", "vss", "vss"), "c_bw2")]),
 
     # PreAmp3 and its bandwidth limit
     (None, Ringed([Mos("nmos", ("o3n", "o2p", "pa3_tail", "vss"), "pa3_pair"),
-                   Mos("nmos", ("o3p", "o2n", "pa3_tail", "vss"), "pa3_pair"),
-                   Mos("nmos", ("pa3_tail", "vbn", "vss", "vss"), "pa3_tail")])),
+                   Mos("nmos", ("o3p", "o2n", "pa3_tail", "vss"), "pa3_pair")])),
     (None, [Resistors("pa3_load", "ABBAABBA", {"A": ("vdd", "o3n"), "B": ("vdd", "o3p")})]),
     (None, [Mos("nmosHV", ("o3p", "bw_hv", "bw3p", "vss"), "s_bw"),
             Mos("nmosHV", ("o3n", "bw_hv", "bw3n", "vss"), "s_bw"),
             Mos("nmosHV", ("bw3p", "bw_hvb", "vcm2", "vss"), "s_bw_hold"),
             Mos("nmosHV", ("bw3n", "bw_hvb", "vcm2", "vss"), "s_bw_hold")]),
-    (None, [Mos("nmos", ("vss", "bw3p", "vss", "vss"), "c_bw3"),
-            Mos("nmos", ("vss", "bw3n", "vss", "vss"), "c_bw3")]),
 
     # output stage
     (None, [Mos("nmos", ("co_tail", "vbn", "vss", "vss"), "co_tail"),
@@ -383,6 +382,16 @@ ROWS = [
              Mos("pmos", ("co_nm", "co_dn", "vdd", "vdd"), "co_mirror_p"),
              Mos("pmos", ("co_xb", "co_x", "vdd", "vdd"), "co_inv1_p"),
              Mos("pmos", ("comp", "co_xb", "vdd", "vdd"), "co_inv2_p")]),
+
+    # tails and bandwidth capacitors
+    # They sit beyond the output stage so that o2 and o3 do not run past them.
+    (None, [Mos("nmos", ("pa3_tail", "vbn", "vss", "vss"), "pa3_tail")]),
+    (None, [Mos("nmos", ("pa2_tail", "vbn", "vss", "vss"), "pa2_tail", fingers=8, split=2),
+            Mos("nmos", ("pa2_tail", "vbn", "vss", "vss"), "pa2_tail", fingers=8, split=2)]),
+    (None, [Mos("nmos", ("vss", "bw3p", "vss", "vss"), "c_bw3"),
+            Mos("nmos", ("vss", "bw3n", "vss", "vss"), "c_bw3")]),
+    (None, [Mos("nmos", ("vss", "bwp", "vss", "vss"), "c_bw2"),
+            Mos("nmos", ("vss", "bwn", "vss", "vss"), "c_bw2")]),
 ]
 
 
@@ -431,11 +440,15 @@ def guard_ring(left, base, height, well, hv, stubs):
         rect("tgo", left - 0.62, low - 0.62, right + 0.62, high + 0.62)
 
 
+def rank(net):
+    return SENSITIVE.index(net) if net in SENSITIVE else len(SENSITIVE)
+
+
 def stack(nets):
     """Slot numbers from the devices outwards, with a free slot either side of
     a quiet net and the halves of a pair at least three slots apart."""
     at, count, previous = {}, 0, False
-    for net in nets:
+    for net in sorted(nets, key=rank):
         if count and (net in QUIET or previous):
             count += 1
         partner = PARTNER.get(net)
@@ -520,8 +533,9 @@ for well, items in ROWS:
 
 # TRACKS
 # Every net that leaves its slot gets a vertical Metal3 track, from the right
-# edge leftwards over the devices; nets whose spans do not overlap share a
-# track, and no track runs through a capacitor stub's Metal3.
+# edge leftwards over the devices (the chain's later nets start near their
+# pins instead); nets whose spans do not overlap share a track, and no track
+# runs through a capacitor stub's Metal3.
 spans = {}
 for net, sy, _, _ in slots:
     low, high = spans.get(net, (sy, sy))
@@ -558,14 +572,32 @@ def clear(net, track, low, high):
                for other, left, right, y in jogs)
 
 
-for net in sorted(routed, key=lambda net: spans[net]):
+def tracks_to_try(net):
+    """From the right edge leftwards, or for a sensitive net outwards from the track nearest its pins."""
+    if net not in SENSITIVE:
+        return range(1000)
+    xs = [x for other, _, first, last in slots if other == net for x in (first, last)]
+    near = max(0, round((TRACK_START - sum(xs) / len(xs)) / TRACK_PITCH))
+    steps = [near + (k + 1) // 2 * (1 if k % 2 else -1) for k in range(1000)]
+    return [track for track in steps if track >= 0]
+
+
+def track_order(net):
+    # Nets that start at or below PreAmp2's inputs go first in span order,
+    # which keeps the front end's routing (and the balance of S_A's injection)
+    # as it was. The chain's later nets follow by cost, then the rest, and the
+    # long nets of the rows above the output stage go last.
+    later = net in SENSITIVE or spans[net][0] > spans["i2n"][1]
+    return net in OFF_PATH, later, rank(net), spans[net]
+
+
+for net in sorted(routed, key=track_order):
     low, high = spans[net]
     high = max(high, low + 1.0)
-    reach = 1 if net in QUIET else 0
-    track = 0
-    while not (clear(net, track, low, high) and apart(net, track, low, high)
-               and all(free(track + k, low, high) for k in range(-reach, reach + 1))):
-        track += 1
+    reach = 2 if net in WIDE else 1 if net in QUIET or net in OFF_PATH else 0
+    track = next(track for track in tracks_to_try(net)
+                 if clear(net, track, low, high) and apart(net, track, low, high)
+                 and all(free(track + k, low, high) for k in range(-reach, reach + 1)))
     while len(busy) <= track + reach:
         busy.append([])
     for k in range(-reach, reach + 1):

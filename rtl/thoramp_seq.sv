@@ -224,11 +224,16 @@ module thoramp_seq_column (
   end
 
   // SWITCHES
+  // With no decision by the falling edge of cycle 51, the column holds tap 32 at
+  // that edge as if it had decided there, so the last codes below full scale see
+  // the same S_C and S_H edges whether the comparator was on time or not.
   logic decision;
+  logic held;
 
   assign decision = decided || (coarse && comp_q);
-  assign s_c      = (sc_load && !(coarse && comp_q)) || (coarse && !decision);
-  assign s_h      = !(coarse && decision && age >= sh_delay);
+  assign held     = decision || (last_coarse && age == 2'd3);
+  assign s_c      = (sc_load && !(coarse && comp_q)) || (coarse && !held);
+  assign s_h      = !(coarse && held && age >= sh_delay);
   assign s_bw     = fine;
 
   // CODE

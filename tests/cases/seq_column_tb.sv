@@ -150,21 +150,20 @@ module seq_column_tb;
     int decision;
     if (cycle == NONE || cycle > 116)
       return 1'b0;
-    decision = decision_cycle[conversions - 1];
+    // with no decision, tap 32 is held at the falling edge of cycle 51
+    decision = decision_cycle[conversions - 1] == NONE ? 51 : decision_cycle[conversions - 1];
     if (between(cycle, 6, 9) || cycle == 19)
       return 1'b1;
     if (!between(cycle, 20, 51))
       return 1'b0;
-    return !(decision != NONE && (cycle > decision || (cycle == decision && second_half)));
+    return !(cycle > decision || (cycle == decision && second_half));
   endfunction
 
   function automatic bit expect_s_h(input int cycle, input bit second_half);
     int decision, opening;
     if (cycle == NONE || !between(cycle, 20, 51))
       return 1'b1;
-    decision = decision_cycle[conversions - 1];
-    if (decision == NONE)
-      return 1'b1;
+    decision = decision_cycle[conversions - 1] == NONE ? 51 : decision_cycle[conversions - 1];
     opening = decision + hold_delay[conversions - 1];
     if (opening > 51)
       opening = 51;

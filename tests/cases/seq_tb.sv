@@ -190,8 +190,9 @@ module seq_tb;
       return 1'b1;
     if (!between(cycle, 20, 51))
       return 1'b0;
-    decision = decision_cycle[index];
-    return !(decision != NONE && (cycle > decision || (cycle == decision && second_half)));
+    // with no decision, tap 32 is held at the falling edge of cycle 51
+    decision = decision_cycle[index] == NONE ? 51 : decision_cycle[index];
+    return !(cycle > decision || (cycle == decision && second_half));
   endfunction
 
   // S_H opens sh_delay falling edges after S_C, and by the end of cycle 51.
@@ -199,9 +200,7 @@ module seq_tb;
     int decision, opening;
     if (cycle > 116 || !between(cycle, 20, 51))
       return 1'b1;
-    decision = decision_cycle[index];
-    if (decision == NONE)
-      return 1'b1;
+    decision = decision_cycle[index] == NONE ? 51 : decision_cycle[index];
     opening = decision + hold_delay[index];
     if (opening > 51)
       opening = 51;
@@ -447,8 +446,8 @@ module seq_tb;
                       result_code[conversions - 1], result_code[natural_index]));
     end
 
-    // Just below full scale the late decision misses the coarse phase, so k stays 32 and S_C
-    // opens with the fine line's first step.
+    // Just below full scale the late decision misses the coarse phase, so k stays 32 and
+    // tap 32 is held at the falling edge of cycle 51 as for a decision there.
     begin
       real level;
       level = 1022.5;

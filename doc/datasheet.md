@@ -28,7 +28,7 @@ The column core (comparator chain, C_S, C_H, C_D, switches and their drivers) is
 |---|---|---|
 | 0 to 9 | reset sample | row select rises, reset pulses in cycles 1 and 2; S_R opens at cycle 4 and S_S at cycle 5; S_C loads the top coarse tap in cycle 6; S_A opens at the end of cycle 9 |
 | 10 to 19 | signal sample | S_S and S_R close in cycle 11, transfer in cycles 12 and 13; S_R opens at 17, S_S at 18; S_C closes in cycle 19 |
-| 20 to 51 | coarse | the coarse ramp steps tap 1 to tap 32 on rising edges; the comparator is registered on falling edges; S_C opens at the first registered decision, S_H sh_delay cycles later and by the end of cycle 51 |
+| 20 to 51 | coarse | the coarse ramp steps tap 1 to tap 32 on rising edges; the comparator is registered on falling edges; S_C opens at the first registered decision, S_H sh_delay cycles later and by the end of cycle 51; with no decision by then, both open at the falling edge of cycle 51 and tap 32 is held |
 | 52 to 115 | fine | S_BW and S_H close; the fine line goes to tap 63 and steps up one tap a cycle; the first registered return after a registered trip gives j |
 | 116 | code | D = 32 k + 15 − j + 1 is formed and loaded; valid is high in the next cycle |
 
@@ -80,7 +80,7 @@ Transistor figures are from `signoff run` in .ci/run on a clean clone of commit 
 | Model against transistors on the four DC codes | ≤ 2 LSB | 1 LSB | | | model and extracted core | dc at tt, d029fc6 |
 | Nine model DC codes after an endpoint fit | ≤ 3 LSB | 0.88 LSB | | | model | dc at tt, d029fc6 |
 
-DNL, INL and missing codes are from the record of `make linearity` (doc/linearity.md, 64 conversions a code after calibration); the linearity bench in CI runs the same procedure with 32 conversions a code. The largest DNL at tt and ss_cold is a narrow code at 1018: codes of the last few LSB below full scale are formed in the first fine steps, where a trip must be registered before the return can be, and the fine return takes about two cycles. The model rows of dc at ss_cold and ff_hot were not run before this revision of the datasheet; CI runs them at every corner.
+DNL, INL and missing codes are from the record of `make linearity` (doc/linearity.md, 64 conversions a code after calibration); the linearity bench in CI runs the same procedure with 32 conversions a code. The model rows of dc at ss_cold and ff_hot were not run before this revision of the datasheet; CI runs them at every corner.
 
 ## Model parameters
 

@@ -67,7 +67,7 @@ Each entry is a failure met while designing the first transistor-level cut, with
 
 ## Drawn column core
 
-The core is drawn by layout/column_core.py (`make layout`), 24.1 um by 493 um. Figures below are from its extraction (capacitance only) in `signoff run signoff/thoramp_core.toml`.
+The core is drawn by layout/column_core.py (`make layout`), 23.8 um by 487.5 um. Figures below are from its extraction (capacitance only) in `signoff run signoff/thoramp_core.toml`.
 
 - **Short between comp and vdd.** Some of the kit's lv PMOS PCells carry a Metal1 strip twice, and the script's stubs took the second copy as the other terminal, which swapped source and drain. Overlapping strips are dropped before terminals are assigned.
 - **Off-grid shapes.** MIM tabs of 0.25 by 17.25 um fell off the 5 nm grid, which failed DRC and made Magic snap shapes. Every coordinate is snapped to 5 nm.
@@ -78,6 +78,11 @@ The core is drawn by layout/column_core.py (`make layout`), 24.1 um by 493 um. F
 - **Two track orders made it 1 to 3 ns slower.** Quiet static nets beside the signal nets add load, and giving signal nets the nearest tracks first put pair halves side by side. Neither is used.
 - **A 16.5 um wide version** (C_D 5.6 by 58.9 um, C_S and C_H 13 um wide, pairs in two common-centroid rows) passed DRC and LVS but read 2.5 ns slower at tt, so the 24.1 um core is kept and the column pitch row (10 um, a stretch row) is missed.
 - **The schematic's load estimates were far off.** The estimated plate loads of C_S, C_H and C_D were 45 to 50 fF; extraction gives 8 to 11 fF to vss on those nodes, because the MIM's bottom plate is Metal5. P1 was estimated at 5 fF and extracts 18 fF, and the output stage's inner nodes, which had no estimate, extract 4 to 8 fF each. The schematic has lost its estimates, and every bench simulates the extraction.
+- **Comparator delay at ss_cold lost in the wiring after PreAmp2.** cmp_delay read 20.33 ns at ss_cold (tap 1, vrt 50 mV high). We removed the extracted wire load from one group of nodes at a time in a one-case copy of the deck, and the delay fell by about 0.22 ns a femtofarad on the output stage's x node, 0.05 on o3, 0.05 on xb and comp, 0.03 on dp and dn, 0.03 on o2, 0.02 on o1 and 0.014 on PreAmp2's inputs, and by 0.05 ns in all for P1 and P2. o2 and o3 ran 90 and 80 um past the tail and bandwidth-capacitor rows, and x carried 4.7 fF.
+  - The tails of PreAmp2 and PreAmp3 and both bandwidth-capacitor pairs now sit above the output stage, and their long nets take their tracks last.
+  - The chain's nets after PreAmp2 take the nearest slots and start their track search at their pins, most costly first, with two free tracks beside o2 and o3. Nets that start at or below PreAmp2's inputs keep their old routing, so S_A's injection balance does not move.
+  - x fell to 3.0 fF, o3 to 7.7 and 8.3 fF and o2 to 7.7 and 9.3 fF. cmp_delay reads 19.30 ns at ss_cold (same case), 17.85 ns at tt and 16.97 ns at ff_hot, against 20.33, 18.69 and 17.61 ns before. offset_systematic reads 0.28 mV (0.33 before) and input noise 308.8 and 332.5 uV (309.3 and 333.2 before).
+  - Moving the rows with the old track order read 20.81 ns, because the long nets took the output stage's tracks and x rose to 6.7 fF. PreAmp3's loads drawn as eight 19.2 um segments a side read 19.52 ns, the same loads turned over below their pair 19.45 ns (o2 then crossed them, with 2.9 fF from o2p to o2n), and two free tracks beside x 19.62 ns. None of these is used.
 - **klayout -r exits with 0 after `sys.exit("text")`.** The script prints its error and calls `sys.exit(1)`, so make sees the failure.
 
 ## Ramp generator
@@ -115,4 +120,5 @@ The model (model/thoramp_model.sv) runs in Icarus around the product's sequencer
 - **Sweep bias.** A sweep through the threshold reads late by its rate times the chain's delay (about 1.2 mV at 24 uV/ns in the fine phase), so the threshold is extrapolated from a fast and a slow sweep to zero rate.
 - **Duplicate blocks.** Including spice/ramp_gen.spice in a command deck pulled its blocks in a second time beside the netlist's. The ramp deck instantiates the blocks itself.
 - **The S_H delay chosen on noise.** With sh_delay of 1 or more, a decision at tap 32 still opens S_H with S_C (the clamp in cycle 51), so the last coarse interval alone carries S_H's early shift, 0.65 LSB at tt. Calibration first compared the four settings on ramps of 4 conversions a code, whose largest DNL (0.75 LSB in every setting) was set by the count, and took sh_delay 1 at tt; the final ramp then read 0.82 LSB at code 986. The settings are now compared on 8 conversions a code, and tt takes sh_delay 0 (0.50 LSB).
+- **A narrow code just below full scale.** The 64-hit record of the calibrated model read its largest DNL at code 1018 (−0.70 LSB at tt). Inputs in the last LSB or so below full scale decide late at tap 32, after the last coarse registration, so S_C opened only as the fine phase began and S_H never opened, while an input a little lower decided at tap 32 with S_H opening together with S_C. The two groups carried different holds, about 0.6 LSB apart. The sequencer now holds tap 32 at the falling edge of cycle 51 when no decision has come, opening S_C and S_H as for a decision there; linearity then read 0.31, 0.31 and 0.41 LSB of DNL at tt, ss_cold and ff_hot (`signoff sim signoff/thoramp.toml linearity`).
 - **Forcing the comparator in seq_tb.** In Icarus, forcing `dut.sequencer.comp` also forces the model's own comp variable, because the two are collapsed, and a release brings back its last assigned value. The bench forces only from 5 ns after a rising edge to 5 ns after the next falling edge, so exactly one registered sample is shaped.
