@@ -115,7 +115,7 @@ is not built yet.
      - cmp_delay read 19.3 ns at ss_cold and 20.6 ns at the slow, hot, low-supply crossing, with 8 ns of it in a fixed 770 ohm stand-in for the buffer.
      - serious
      - cmp_delay drives the line through the real coarse buffer; the coarse buffer runs 220 uA with 1.2 pF of Cc (90 to 110 MHz); S_C is 4 um.
-     - cmp_delay at every corner (comparator_delay); unmet at ss_cold at 20.33 ns and listed; `make crossings` (doc/crossings.md).
+     - cmp_delay at every corner (comparator_delay): 17.85, 19.30 and 16.97 ns at tt, ss_cold and ff_hot on the extracted core once the wiring after PreAmp2 was redrawn (``signoff run signoff/thoramp_core.toml`` at 2581268; 20.33 ns at ss_cold before); `make crossings` (doc/crossings.md, run on the previous drawing).
    * - R15
      - The dc bench's boundary inputs sampled about 11 LSB below their targets.
      - minor
