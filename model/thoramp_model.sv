@@ -273,9 +273,10 @@ module thoramp_model (
 
     // S_C opening: the line as it stands at the decision, then the shift that
     // S_C's charge and the line's later travel to tap 32 leave on P2, and kT/C.
-    // Should S_C open on the edge that starts the fine ramp, the switch is far
-    // faster than the fine line, so P3's move comes after the hold. At the end of the reset sample S_A opens in the same instant and P2
-    // is loaded again before it counts, so nothing is added there.
+    // A move of P3 in the same instant comes after the hold, because the switch
+    // is far faster than the fine line, and reaches P2 through beta. At the end
+    // of the reset sample S_A opens in the same instant and P2 is loaded again
+    // before it counts, so nothing is added there.
     if (s_s)
       p2_new = pix;
     else if (s_c)
