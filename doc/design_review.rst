@@ -74,8 +74,8 @@ is not built yet.
    * - R11
      - PreAmp2's inputs float behind C_D for about 5 us with gate tunnelling in the model.
      - minor
-     - None needed if the droop difference stays below 0.1 LSB.
-     - droop at every corner (floating_input_droop), along a bright input that keeps PreAmp1 steered for 31 cycles: 0.03 LSB at tt and 0.135 LSB at ff_hot, unmet and listed in signoff/pending.
+     - The gate current of PreAmp2's fully steered pair is the cause (doc/design_notes.md). An hv NMOS across PreAmp1's outputs (XCL1, 0.3u/2u, gate on vcm1) feeds the starved side.
+     - droop at every corner (floating_input_droop), along a bright input that keeps PreAmp1 steered for 31 cycles: 0.03 LSB at tt and 0.135 LSB at ff_hot before the clamp; 0.022, 0.010 and 0.089 LSB at tt, ss_cold and ff_hot with it (``signoff sim signoff/thoramp.toml droop``, extracted core).
    * - R12
      - PreAmp1's tail at 3.0 V with the reset level 0.1 V below vrt, and PreAmp3's tail at 1.08 V, not settled by hand.
      - minor

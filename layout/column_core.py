@@ -40,6 +40,7 @@ SIZE = {
     "pa1_tail": (8.0, 2.0, 1),
     "pa1_pair": (32.0, 0.5, 4),
     "pa1_load": (4.0, 0.5, 2),
+    "pa1_clamp": (0.3, 2.0, 1),
     # PreAmp2
     "pa2_tail": (32.0, 2.0, 16),
     "pa2_pair": (8.0, 1.2, 2),
@@ -345,6 +346,7 @@ ROWS = [
     (None, [Mos("nmosHV", ("p1", "sr_hv", "vcm1", "vss"), "s_r"),
             Mos("nmosHV", ("o1n", "o1n", "vss", "vss"), "pa1_load"),
             Mos("nmosHV", ("o1p", "o1p", "vss", "vss"), "pa1_load")]),
+    (None, [Mos("nmosHV", ("o1p", "vcm1", "o1n", "vss"), "pa1_clamp")]),
     (None, [Capacitor("c_d", "i2p", "o1n", above=True), Capacitor("c_d", "i2n", "o1p", mirror=True, above=True)]),
     (None, [Mos("nmosHV", ("i2p", "sa_hv", "vcm2", "vss"), "s_a"),
             Mos("nmosHV", ("i2n", "sa_hv", "vcm2", "vss"), "s_a")]),

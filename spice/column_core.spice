@@ -39,6 +39,11 @@ XCH p2 p3 cap_cmim w=18.2u l=18.2u $ 0.5 pF, bottom plate on P3
 XPA1 p1 vcm1 o1p o1n ibias vdda vss preamp1
 XCDP i2p o1n cap_cmim w=9.6u l=34.46u $ 0.5 pF a side, kT/C and the C_D divider; narrow, so the two sit side by side in the column
 XCDN i2n o1p cap_cmim w=9.6u l=34.46u $ matched to XCDP
+* A fully steered PreAmp1 starves one diode load, whose output falls about
+* 0.35 V and takes PreAmp2's floating input with it. XCL1 is off near balance
+* and feeds the starved side once it has fallen about 0.1 V at ff_hot; with its
+* gate on vcm1 it is weaker at the slow corners, where the droop is small.
+XCL1 o1p vcm1 o1n vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ alone, without a change to PreAmp2: the droop bench's input gain falls 5 % at ff_hot (0.825 to 0.786) and under 1 % at tt
 XSAP i2p sa_hv vcm2 vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 30 kOhm, auto-zero pole near 5 MHz with PreAmp1; hv NMOS because the kit's lv PMOS switch reads excess noise
 XSAN i2n sa_hv vcm2 vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ matched to XSAP
 

@@ -67,7 +67,7 @@ Each entry is a failure met while designing the first transistor-level cut, with
 
 ## Drawn column core
 
-The core is drawn by layout/column_core.py (`make layout`), 23.8 um by 487.5 um. Figures below are from its extraction (capacitance only) in `signoff run signoff/thoramp_core.toml`.
+The core is drawn by layout/column_core.py (`make layout`), 23.8 um by 494.0 um. Figures below are from its extraction (capacitance only) in `signoff run signoff/thoramp_core.toml`.
 
 - **Short between comp and vdd.** Some of the kit's lv PMOS PCells carry a Metal1 strip twice, and the script's stubs took the second copy as the other terminal, which swapped source and drain. Overlapping strips are dropped before terminals are assigned.
 - **Off-grid shapes.** MIM tabs of 0.25 by 17.25 um fell off the 5 nm grid, which failed DRC and made Magic snap shapes. Every coordinate is snapped to 5 nm.
@@ -83,7 +83,7 @@ The core is drawn by layout/column_core.py (`make layout`), 23.8 um by 487.5 um.
   - The chain's nets after PreAmp2 take the nearest slots and start their track search at their pins, most costly first, with two free tracks beside o2 and o3. Nets that start at or below PreAmp2's inputs keep their old routing, so S_A's injection balance does not move.
   - x fell to 3.0 fF, o3 to 7.7 and 8.3 fF and o2 to 7.7 and 9.3 fF. cmp_delay reads 19.30 ns at ss_cold (same case), 17.85 ns at tt and 16.97 ns at ff_hot, against 20.33, 18.69 and 17.61 ns before. offset_systematic reads 0.28 mV (0.33 before) and input noise 308.8 and 332.5 uV (309.3 and 333.2 before).
   - Moving the rows with the old track order read 20.81 ns, because the long nets took the output stage's tracks and x rose to 6.7 fF. PreAmp3's loads drawn as eight 19.2 um segments a side read 19.52 ns, the same loads turned over below their pair 19.45 ns (o2 then crossed them, with 2.9 fF from o2p to o2n), and two free tracks beside x 19.62 ns. None of these is used.
-- **Floating-input droop at ff_hot.** The droop bench read 0.135 LSB at ff_hot and 0.37 LSB at ff, 85 C and 1.08 V. S_A is not the cause (its junctions leak about 1.4 fA). The cause is the gate current of PreAmp2's pair, 11.6 pA a side at balance, which follows the pair's steering. With PreAmp1 fully steered, its starved diode load takes o1n from 0.57 to 0.23 V and i2p from 0.79 to 0.48 V, PreAmp2 steers fully, the off half draws about 5 pA a finger back from its drain at vdd and the on half carries the whole tail, so the inputs leak 40 pA apart and move 0.11 mV apart over 1.55 us. A clamp on PreAmp1's outputs alone read 0.064 to 0.090 LSB for 4 to 20 % of PreAmp1's gain. The pair went from 8u/1.2u to 12u/0.8u at the same area, which halves its gate current, and an hv NMOS across PreAmp1's outputs (0.3u/2u, gate on vcm1, in a row of its own) feeds the starved side. A 16u/0.6u pair made cmp_delay 20.65 ns at ss_cold (more Miller load behind C_D), and a clamp across PreAmp2's outputs cost 0.14 ns through its o2p to o2n coupling; neither is used. On the previous wiring the fix read 0.057 LSB at ff_hot, 0.012 at tt, 0.006 at ss_cold and 0.12 LSB at the low-supply crossing, cmp_delay 20.33 ns, noise 307.6 and 331.7 uV, and 83.3 uW at tt (PreAmp2's tail sits 32 mV higher and passes 0.28 uA more). On the rewired core it read 0.058 LSB and 19.31 ns, but the clean-clone CI run of fe6ed3c read an offset sigma of 3.19 mV over the 30 samples against the 3 mV row (the shorter pair), so the pair and the clamp were taken out again and the droop stays listed.
+- **Floating-input droop at ff_hot.** The droop bench read 0.135 LSB at ff_hot and 0.37 LSB at ff, 85 C and 1.08 V. S_A is not the cause (its junctions leak about 1.4 fA). The cause is the gate current of PreAmp2's pair, 11.6 pA a side at balance, which follows the pair's steering. With PreAmp1 fully steered, its starved diode load takes o1n from 0.57 to 0.23 V and i2p from 0.79 to 0.48 V, PreAmp2 steers fully, the off half draws about 5 pA a finger back from its drain at vdd and the on half carries the whole tail, so the inputs leak 40 pA apart and move 0.11 mV apart over 1.55 us. A clamp on PreAmp1's outputs alone read 0.064 to 0.090 LSB for 4 to 20 % of PreAmp1's gain. The pair went from 8u/1.2u to 12u/0.8u at the same area, which halves its gate current, and an hv NMOS across PreAmp1's outputs (0.3u/2u, gate on vcm1, in a row of its own) feeds the starved side. A 16u/0.6u pair made cmp_delay 20.65 ns at ss_cold (more Miller load behind C_D), and a clamp across PreAmp2's outputs cost 0.14 ns through its o2p to o2n coupling; neither is used. On the previous wiring the fix read 0.057 LSB at ff_hot, 0.012 at tt, 0.006 at ss_cold and 0.12 LSB at the low-supply crossing, cmp_delay 20.33 ns, noise 307.6 and 331.7 uV, and 83.3 uW at tt (PreAmp2's tail sits 32 mV higher and passes 0.28 uA more). On the rewired core it read 0.058 LSB and 19.31 ns, but the clean-clone CI run of fe6ed3c read an offset sigma of 3.19 mV over the 30 samples against the 3 mV row (the shorter pair), so the pair and the clamp were taken out again and the droop was listed again. The offset samples do not pair across netlists: adding or resizing one device gives every one of the 30 samples a different mismatch draw, so the 3.19 mV and the 2.78 mV of the unchanged core (clean-clone run of 701686d) differ by draw as much as by design. The clamp was then put back alone, with PreAmp2's pair at 8u/1.2u: `signoff sim signoff/thoramp.toml droop` read 0.089, 0.022 and 0.010 LSB at ff_hot, tt and ss_cold, cmp_delay 17.87, 19.35 and 16.74 ns, and offset 2.98 mV sigma of 30 samples and 0.27 mV with nominal devices at tt. That is the circuit now; its offset margin is thin.
 - **klayout -r exits with 0 after `sys.exit("text")`.** The script prints its error and calls `sys.exit(1)`, so make sees the failure.
 
 ## Ramp generator
