@@ -51,7 +51,7 @@ crossings: seq layout
 	    --out build/crossings/column > build/crossings.column.log 2>&1 || test -s build/crossings/column/spec/values.csv
 	$(PYTHON) flow/crossings_record.py build/crossings/blocks/spec/values.csv \
 	    build/crossings/column/spec/values.csv --limits signoff/thoramp.limits.toml signoff/thoramp.toml \
-	    > doc/crossings.md
+	    --commit "$$(git describe --always --dirty 2>/dev/null || echo 'outside git')" > doc/crossings.md
 
 clean:
 	rm -rf build

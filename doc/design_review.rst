@@ -70,12 +70,12 @@ is not built yet.
      - The decision point moves with the pixel reset level, and PreAmp1 is linear over ±0.1 V only.
      - minor
      - vrt follows a replica pixel held in reset; the benches set vrt from it.
-     - reset_offset at tt converts the same input with vrt 0.1 V above and 0.1 V below the reset level (code_shift_lsb); `make crossings` runs it at the slow, hot, low-supply crossing (doc/crossings.md).
+     - reset_offset at tt converts the same input with vrt 0.1 V above and 0.1 V below the reset level (code_shift_lsb); `make crossings` runs it at the slow, hot, low-supply crossing (doc/crossings.md at 402b3d9: 2.70 LSB against 2 LSB, listed in signoff/pending as crossing_reset_offset).
    * - R11
      - PreAmp2's inputs float behind C_D for about 5 us with gate tunnelling in the model.
      - minor
      - The gate current of PreAmp2's fully steered pair is the cause (doc/design_notes.md). An hv NMOS across PreAmp1's outputs (XCL1, 0.3u/2u, gate on vcm1) feeds the starved side.
-     - droop at every corner (floating_input_droop), along a bright input that keeps PreAmp1 steered for 31 cycles: 0.03 LSB at tt and 0.135 LSB at ff_hot before the clamp; 0.022, 0.010 and 0.089 LSB at tt, ss_cold and ff_hot with it (``signoff sim signoff/thoramp.toml droop``, extracted core).
+     - droop at every corner (floating_input_droop), along a bright input that keeps PreAmp1 steered for 31 cycles: 0.03 LSB at tt and 0.135 LSB at ff_hot before the clamp; 0.022, 0.010 and 0.089 LSB at tt, ss_cold and ff_hot with it (``signoff sim signoff/thoramp.toml droop``, extracted core); 0.153 LSB at ff, 85 C, 1.08 V (doc/crossings.md at 402b3d9), listed as crossing_floating_input_droop.
    * - R12
      - PreAmp1's tail at 3.0 V with the reset level 0.1 V below vrt, and PreAmp3's tail at 1.08 V, not settled by hand.
      - minor
@@ -115,7 +115,7 @@ is not built yet.
      - cmp_delay read 19.3 ns at ss_cold and 20.6 ns at the slow, hot, low-supply crossing, with 8 ns of it in a fixed 770 ohm stand-in for the buffer.
      - serious
      - cmp_delay drives the line through the real coarse buffer; the coarse buffer runs 220 uA with 1.2 pF of Cc (90 to 110 MHz); S_C is 4 um.
-     - cmp_delay at every corner (comparator_delay): 17.85, 19.30 and 16.97 ns at tt, ss_cold and ff_hot on the extracted core once the wiring after PreAmp2 was redrawn (``signoff run signoff/thoramp_core.toml`` at 2581268; 20.33 ns at ss_cold before); `make crossings` (doc/crossings.md, run on the previous drawing).
+     - cmp_delay at every corner (comparator_delay): 17.85, 19.30 and 16.97 ns at tt, ss_cold and ff_hot on the extracted core once the wiring after PreAmp2 was redrawn (``signoff run signoff/thoramp_core.toml`` at 2581268; 20.33 ns at ss_cold before); `make crossings` at 402b3d9 (doc/crossings.md): 22.02 ns at the slow, hot, low-supply crossing, 19.39 and 19.21 ns at ff_hot and tt with wcs passives.
    * - R15
      - The dc bench's boundary inputs sampled about 11 LSB below their targets.
      - minor
@@ -140,7 +140,7 @@ is not built yet.
      - With vrt 0.1 V off the reset level PreAmp1 runs one side starved, and cmp_delay read 23 to 28 ns.
      - serious
      - The vrt window is stated as ±50 mV around the reset level (doc/datasheet.md).
-     - cmp_delay judges vrt at the reset level and 50 mV either side at every corner; reset_offset at ±0.1 V at tt and at the slow-hot crossing (doc/crossings.md).
+     - cmp_delay judges vrt at the reset level and 50 mV either side at every corner; reset_offset at ±0.1 V at tt (0.75 LSB in the clean-clone run of 701686d) and at the slow-hot crossing (2.70 LSB at 402b3d9, doc/crossings.md, listed).
    * - R20
      - At the top taps the single-NMOS S_C and the NMOS tree lose gate drive; a step onto tap 1 read 20.4 ns at ss_cold.
      - serious
@@ -150,7 +150,7 @@ is not built yet.
      - cmp_delay read 23.05 ns at the slow, hot, low-supply crossing (tap 1, vrt 50 mV high), PreAmp1 being the slow part.
      - serious
      - None yet within the column power: PreAmp1 at 10 uA is 0.6 ns faster for 6.6 uW.
-     - `make crossings` (doc/crossings.md); listed in signoff/pending (crossing_comparator_delay).
+     - `make crossings` (doc/crossings.md): 22.02 ns at 402b3d9 after the wiring after PreAmp2 was redrawn; listed in signoff/pending (crossing_comparator_delay).
    * - V2
      - cmp_delay placed its 2 LSB step against the ideal threshold, so the chain's own 0.3 to 0.8 LSB offset counted as overdrive.
      - serious

@@ -29,7 +29,7 @@ Thoramp is a 10-bit column-parallel two-step single-slope ADC for the column rea
 | ramp_ladder | spice/ramp_ladder.spice | coarse and fine rppd strings, Gray trees, fine-range trim |
 | ramp_buffer | spice/ramp_buffer.spice | two-stage Miller buffer driving vrc (220 uA, about 100 MHz) |
 | fine_buffer | spice/fine_buffer.spice | two-stage Miller buffer driving vrf (70 uA, long input pair) |
-| column_core | spice/column_core.spice, layout/column_core.py | C_S, C_H, C_D, switches and the comparator chain; drawn by a klayout.db script from the kit's PCells, 24.1 by 493 um |
+| column_core | spice/column_core.spice, layout/column_core.py | C_S, C_H, C_D, switches and the comparator chain; drawn by a klayout.db script from the kit's PCells, 23.8 by 494 um |
 | column | spice/column.spice | column_core with the synthesised column logic as kit cells |
 | thoramp | spice/thoramp.spice, spice/thoramp_rtl.spice | whole converter: sequencer, ramp generator, column |
 | sequencer | rtl/thoramp_seq.sv | shared part and column part, synthesised to sg13g2_stdcell |
@@ -37,46 +37,48 @@ Thoramp is a 10-bit column-parallel two-step single-slope ADC for the column rea
 
 ## Results
 
-All figures below come from `signoff run signoff/thoramp.toml` and `signoff run signoff/thoramp_core.toml` in .ci/run on a clean clone of commit 883e566. That run ended SIGNOFF FAIL for one reason only: signoff/pending still listed the stretch row sequencer_power_reported, which gates nothing, and a pending row under which nothing fails is an error. The next commit removed the row and changed only the order of the bench entries in signoff/thoramp.toml. The column core is simulated as the capacitance-only extraction of its drawn layout; the ramp generator, the bench pixel and the sequencer's kit cells are schematic. The conversion benches (convert, dc, top, reset_offset) run the sequencer as its RTL through d_cosim, with kit buffer cells on every output; the power bench runs the column logic as the kit's transistor-level cells; `make record-cells` records one whole conversion with the column logic as kit cells (doc/records/convert_cells_tt.md: code 513, the same code as the RTL run of convert, in 56 minutes of CPU).
+The figures below come from `signoff run signoff/thoramp_core.toml` and `signoff run signoff/thoramp.toml` in .ci/run on a clean clone of commit 701686d, with an empty HOME. That run ended SIGNOFF PASS for thoramp_core and SIGNOFF OPEN for thoramp: 31 of its 33 specification items passed, the two that failed (input_noise and floating_input_droop) were both listed in signoff/pending, and the faults check caught all three planted faults (and thoramp_core's one). The next commits added a clamp across PreAmp1's outputs (402b3d9); the rows it moves were run again with `signoff sim signoff/thoramp.toml BENCH --corner C` on that circuit, and those cells name 402b3d9. The other rows of that circuit have not been through a whole CI run at the time of writing.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+The column core is simulated as the capacitance-only extraction of its drawn layout; the ramp generator, the bench pixel and the sequencer's kit cells are schematic. The conversion benches (convert, dc, top, reset_offset) run the sequencer as its RTL through d_cosim, with kit buffer cells on every output; the power bench runs the column logic as the kit's transistor-level cells; `make record-cells` records one whole conversion with the column logic as kit cells (doc/records/convert_cells_tt.md: code 513, the same code as the RTL run of convert, in 56 minutes of CPU). Model rows come from the model (model/thoramp_model.sv) with its parameters from block runs on the extracted core at the same corner, calibrated from a mismatched seed.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| Mid-scale conversion code error (CDS, offset and gain included) | ≤ 8 LSB at tt | 6.09 | | | convert |
-| Conversion time, start to valid | ≤ 6.0 us | 5.851 | 5.851 | 5.851 | convert |
-| DC code error after a two-point endpoint fit (95 %, 5 %, 511 and 513 LSB) | ≤ 3 LSB | 0.83 | 0.06 | 0.88 | dc |
-| DC gain error (stretch row, reported) | ±1 % | 0.14 % | 0.02 % | 0.06 % | dc |
-| 99 % input with sh_delay = 3, code error (project row) | ≤ 8 LSB at tt | 7.23 | | | top |
-| Input above full scale not reading 1023 with over (project row) | 0 | 0 | 0 | 0 | top |
-| Comparator delay, 2 LSB past the measured threshold, worst of taps 1, 16, 31 and vrt ±50 mV | ≤ 20 ns | 18.69 | **20.33** | 17.61 | cmp_delay |
-| The same on the drawn core's own configuration | ≤ 20 ns | 17.61 to 20.33 over the corners | | | thoramp_core |
-| Comparator delay, 16 LSB past (project row) | ≤ 17 ns | 8.74 | 8.83 | 8.95 | cmp_delay |
-| Untrimmed offset, sigma of 30 fixed-seed samples | ≤ 3 mV | 2.62 | | | offset |
-| Offset with nominal devices (project row) | ±2 mV | 0.33 | 0.37 | 0.16 | offset |
-| Input noise with the held and sampled ramp line terms, at 27 C / 85 C | ≤ 300 uV | **309 / 333** | | | noise |
-| Column power, logic as kit cells | ≤ 100 uW | 82.9 | | | power |
-| Ramp generator power (stretch row, reported) | ≤ 1000 uW | 989 | | | power |
-| Coarse / fine buffer phase margin, worst of 3.0 and 3.6 pF | ≥ 60 deg | 66.0 / 74.6 | 62.9 / 78.7 | 64.9 / 70.2 | rampbuf |
-| Coarse step error at 25 ns, rated load (project row) | ≤ 0.5 LSB | 0.037 | 0.136 | 0.007 | rampbuf |
-| Fine trim: distance of the needed code from the range's ends (project row) | ≥ 2 codes | 15.1 | 13.5 | 13.9 | trim |
-| Fine trim: step between codes (project row) | ≤ 0.8 % | 0.74 | 0.74 | 0.73 | trim |
-| Fine trim margin, every one of 30 samples (project row) | ≥ 2 codes | 14.49 (least) | | | trim |
-| Coarse ladder unit sigma, 30 samples (project row) | ≤ 0.6 % | 0.18 | | | ladder |
-| Code shift, vrt 0.1 V above and below the reset level (project row) | ≤ 2 LSB | 0.75 | | | reset_offset |
-| Droop of PreAmp2's floating inputs after a bright input (project row) | ≤ 0.1 LSB | 0.03 | 0.01 | **0.135** | droop |
-| Drawn core: DRC errors, LVS | 0, match | | | | thoramp_core |
-| Column pitch (stretch row) | ≤ 10 um | **24.1** | | | thoramp_core |
-| DNL after calibration (model) | ≤ 0.8 LSB | 0.70 | 0.55 | 0.31 | `make linearity`, d029fc6 |
-| INL after calibration (model) | ≤ 1.5 LSB | 0.69 | 0.81 | 0.58 | `make linearity`, d029fc6 |
-| Missing codes after calibration (model) | 0 | 0 | 0 | 0 | `make linearity`, d029fc6 |
-| SNDR, 95 % sine (model, stretch row) | ≥ 58 dB | 59.4 | 58.4 | 58.5 | sndr, d029fc6 |
-| Model against transistors, four DC codes | ≤ 2 LSB | 1 | | | dc at tt, d029fc6 |
-| Nine model DC codes after an endpoint fit | ≤ 3 LSB | 0.88 | | | dc at tt, d029fc6 |
-| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | seq_tb, d029fc6 |
-| Sequencer setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 1.55 / 0.11 | | | seq_flow, 0b5ef3f |
-| Sequencer routing and DRC violations | 0 | 0 | | | seq_flow, 0b5ef3f |
-| Sequencer power, the flow's estimate (stretch row) | ≤ 35 uW | **196** | | | seq_flow, 0b5ef3f |
+| Mid-scale conversion code error (CDS, offset and gain included) | ≤ 8 LSB at tt | 6.11 | | | extracted core, convert |
+| Conversion time, start to valid | ≤ 6.0 us | 5.851 | 5.851 | 5.851 | extracted core, convert |
+| DC code error after a two-point endpoint fit (95 %, 5 %, one code either side of a coarse boundary) | ≤ 3 LSB | 0.81 | 0.06 | 0.89 | extracted core, dc |
+| DC gain error (stretch row, reported) | ±1 % | 0.14 % | 0.02 % | 0.06 % | extracted core, dc |
+| 99 % input with sh_delay = 3, code error (project row) | ≤ 8 LSB at tt | 7.23 | | | extracted core, top |
+| Input above full scale not reading 1023 with over (project row) | 0 | 0 | 0 | 0 | extracted core, top |
+| Comparator delay, 2 LSB past the measured threshold, worst of taps 1, 16, 31 and vrt ±50 mV | ≤ 20 ns | 17.87 | 19.35 | 16.74 | extracted core, cmp_delay, 402b3d9 (17.85, 19.30, 16.97 in the CI run) |
+| The same on the drawn core's own configuration | ≤ 20 ns | 17.85 | 19.30 | 16.97 | extracted core, thoramp_core |
+| Comparator delay, 16 LSB past (project row) | ≤ 17 ns | 8.20 | 8.22 | 8.40 | extracted core, cmp_delay, 402b3d9 |
+| Untrimmed offset, sigma of 30 fixed-seed samples | ≤ 3 mV | 2.98 | | | extracted core, offset, 402b3d9 (2.78 in the CI run) |
+| Offset with nominal devices (project row) | ±2 mV | 0.27 | 0.34 | 0.05 | extracted core, offset; tt at 402b3d9 |
+| Input noise with the held and sampled ramp line terms, at 27 C / 85 C | ≤ 300 uV | **309 / 333** | | | extracted core, noise |
+| Column power, logic as kit cells | ≤ 100 uW | 83.0 | | | extracted core, power |
+| Ramp generator power (stretch row, reported) | ≤ 1000 uW | 989 | | | schematic, power |
+| Coarse / fine buffer phase margin, worst of 3.0 and 3.6 pF | ≥ 60 deg | 66.0 / 74.6 | 62.9 / 78.7 | 64.9 / 70.2 | schematic, rampbuf |
+| Coarse step error at 25 ns, rated load (project row) | ≤ 0.5 LSB | 0.037 | 0.136 | 0.007 | schematic, rampbuf |
+| Fine trim: distance of the needed code from the range's ends (project row) | ≥ 2 codes | 15.1 | 13.5 | 13.9 | extracted core, trim |
+| Fine trim: step between codes (project row) | ≤ 0.8 % | 0.74 | 0.74 | 0.73 | extracted core, trim |
+| Fine trim margin, every one of 30 samples (project row) | ≥ 2 codes | 14.50 (least) | | | extracted core, trim |
+| Coarse ladder unit sigma, 30 samples (project row) | ≤ 0.6 % | 0.18 | | | schematic, ladder |
+| Code shift, vrt 0.1 V above and below the reset level (project row) | ≤ 2 LSB | 0.75 | | | extracted core, reset_offset |
+| Droop of PreAmp2's floating inputs after a bright input (project row) | ≤ 0.1 LSB | 0.022 | 0.010 | 0.089 | extracted core, droop, 402b3d9 (0.030, 0.010, **0.135** in the CI run, before the clamp) |
+| Drawn core: DRC errors, LVS | 0, match | 0, match | | | thoramp_core |
+| Column pitch (stretch row) | ≤ 10 um | **23.8** | | | thoramp_core |
+| DNL after calibration, 32 conversions a code | ≤ 0.8 LSB | 0.28 | 0.25 | 0.44 | model, linearity |
+| INL after calibration | ≤ 1.5 LSB | 0.63 | 0.74 | 1.02 | model, linearity |
+| Missing codes after calibration | 0 | 0 | 0 | 0 | model, linearity |
+| SNDR, 95 % sine (stretch row) | ≥ 58 dB | 59.6 | 58.9 | 58.2 | model, sndr |
+| Model against transistors, four DC codes | ≤ 2 LSB | 1 | 1 | 1 | model and extracted core, dc |
+| Nine model DC codes after an endpoint fit | ≤ 3 LSB | 0.50 | 1.00 | 1.25 | model, dc |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL, seq_tb |
+| Sequencer setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 1.55 / 0.117 | | | routed kit cells, seq_flow |
+| Sequencer routing and DRC violations | 0 | 0 | | | routed kit cells, seq_flow |
+| Sequencer power, the flow's estimate (stretch row) | ≤ 35 uW | **162** | | | routed kit cells, seq_flow |
 
-The transistor rows above are from the clean-clone run of 883e566; the model and sequencer rows are from `signoff sim` of the benches named, at the commits named, on tt, ss_cold and ff_hot (dc's model rows at tt only). Figures in bold miss their limit; each such binding row, with its reason and its recorded attempts, stands in signoff/pending, which CI prints before the sign-off runs. `make crossings` runs the short block benches at seven crossings of the specification's ranges and writes doc/crossings.md; the comparator delay misses there too (23.0 ns at the slow, hot, low-supply crossing).
+Figures in bold miss their limit; each such binding row, with its reason and its recorded attempts, stands in signoff/pending, which CI prints before the sign-off runs. `make crossings` runs the short block benches at seven crossings of the specification's ranges and writes doc/crossings.md (at 402b3d9): the comparator delay misses at the slow, hot, low-supply crossing (22.02 ns), the droop at the fast, hot, low-supply one (0.153 LSB) and reset_offset's code shift at the slow, hot, low-supply one (2.70 LSB); all three are listed.
 
 ## Running it
 
@@ -87,7 +89,7 @@ make setup convert      # installs the Python packages, builds the sequencer and
 make test               # pytest, then `signoff run` on signoff/thoramp_core.toml and signoff/thoramp.toml
 ```
 
-`signoff` is the machine's sign-off command and a tool this project needs; it runs the benches at every corner, draws nothing and holds each figure to the specification. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. On 8 cores the whole `make test` took about 70 minutes in the run above, most of it the conversion benches on the extracted core and the power bench, whose column logic runs as transistors and takes about 27 minutes alone.
+`signoff` is the machine's sign-off command and a tool this project needs; it runs the benches at every corner, draws nothing and holds each figure to the specification. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. On 8 cores the whole .ci/run took 62 minutes in the run above (287 minutes of CPU), most of it the conversion benches on the extracted core and the power bench, whose column logic runs as transistors and takes about 27 minutes alone, then signoff's faults check (19 minutes).
 
 The model runs in Icarus Verilog (`iverilog -g2012`). Each model bench (linearity, sndr, and the post of dc) runs its own block simulations at its corner through signoff's header and netlist before the model converts, and calibrates the column from its codes (doc/datasheet.md gives the procedure). seq_tb runs the sequencer's self-checking testbench around the model, and seq_flow takes the sequencer through the kit's stock OpenROAD flow in $FLOW_HOME.
 

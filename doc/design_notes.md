@@ -60,6 +60,7 @@ Each entry is a failure met while designing the first transistor-level cut, with
 - **The power bench stopped where S_C opens.** With the column logic as transistors, the transient stopped with a time step too small at 2.37 us, the decision of its mid-scale input, on the extracted core and the new buffers. `rshunt=1e13` lets it through (run at tt: 83.1 uW for the column and 990 uW for the ramp generator). A second variant, maxord=2 with tighter tolerances and no rshunt, had not finished when rshunt was chosen.
 - **The planted PreAmp2 fault could not be caught.** It edited one load resistor in spice/preamp2.spice, but every bench simulates the extraction of the drawn core, which never reads that file, so offset_systematic read the same 0.33 mV with and without it. The circuit fault now sits in a block that stays schematic (the coarse buffer's Miller capacitor, caught by its phase margin row at 44 degrees).
 - **The crossings.** `make crossings` ran cmp_delay, rampbuf, trim, droop and offset at seven crossings of the specification's ranges (doc/crossings.md, extracted core). The comparator delay misses at the slow, hot, low-supply crossing (23.01 ns), with wcs passives at ff and 85 C (20.33 ns) and at tt (20.00 ns); the droop misses at ff, 85 C with either low supply (0.37 LSB) or wcs passives (0.20 LSB). Trim margin (13.8 codes or more) and the systematic offset hold at every crossing. In that run rampbuf did not finish at ss_cold_bcs within signoff's time limit while the machine also ran CI, which left the rampbuf rows without crossing figures, and reset_offset at the slow-hot crossing was stopped before it ran. Both are listed in signoff/pending.
+- **The crossings again, on the rewired core with the clamp.** `make crossings` at 402b3d9 (doc/crossings.md) read cmp_delay 22.02 ns at the slow, hot, low-supply crossing (23.01 before the wiring after PreAmp2 was redrawn), 19.39 ns at ff and 85 C with wcs passives and 19.21 ns at tt with wcs passives. The droop read 0.153 LSB at ff, 85 C and 1.08 V (0.37 before the clamp) and met the other six crossings. reset_offset ran at the slow, hot, low-supply crossing for the first time and read a code shift of 2.70 LSB against 2 LSB; its cause has not been analysed. The three misses are listed in signoff/pending.
 - **Noise, delay and droop against C_D and PreAmp1's current.** Two variants of the drawn core were built in a copy of the project (DRC clean, LVS match) and run with `signoff sim` on their extraction; neither is committed.
   - C_D at 1 pF a side (9.6 by 68.92 um, the core 527.7 um tall): input noise 281 uV at 27 C and 304 uV at 85 C (the auto-zero term fell from 183 to 127 uV at 85 C), droop 0.070 LSB at ff_hot, but cmp_delay 21.05 ns at ss_cold (tap 1, vrt 50 mV high) against 20.33 ns, because PreAmp1's outputs carry the larger plates, and reset_offset's code shift 8.7 LSB at tt against 0.75 LSB, because the auto-zero's time constant doubled. Flipping C_D's plates (the bottom plate on PreAmp2's side) left the delay at 19.46 ns at tap 16 (19.52 ns unflipped) and moved the threshold by 3.5 LSB.
   - C_D at 1 pF with PreAmp1's tail at 10 uA: 279 and 301 uV, cmp_delay 20.28 ns at ss_cold, for 6.6 uW more column power.
