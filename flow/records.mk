@@ -3,7 +3,7 @@
 # added to a copy of the configuration, so signoff/thoramp.toml stays as CI runs it.
 RECORDS_DIR := build/records
 RECORDS_CONFIG := $(RECORDS_DIR)/thoramp_records.toml
-RECORD = $(PYTHON) -m thoramp_meas.record
+RECORD = $(PYTHON) -m thoramp_meas.record --commit "$$(git describe --always --dirty 2>/dev/null || echo 'outside git')"
 
 .PHONY: records record-cells record-decision
 
@@ -13,7 +13,7 @@ $(RECORDS_CONFIG): $(CONFIG) flow/records.mk
 	@mkdir -p $(@D)
 	cp $(CONFIG) $@
 	printf '\n[[bench]]\nname = "convert_cells"\ndeck = "benches/convert_cells.sp"\npost = "python3 -m thoramp_meas.single"\nminutes = 90\n' >> $@
-	printf '\n[[bench]]\nname = "decision"\ndeck = "benches/decision.sp"\npost = "python3 -m thoramp_meas.decision"\nminutes = 60\n' >> $@
+	printf '\n[[bench]]\nname = "decision"\ndeck = "benches/decision.sp"\npost = "python3 -m thoramp_meas.decision"\nminutes = 90\n' >> $@
 
 # one conversion with the column logic as kit cells, about 30 minutes of CPU
 record-cells: seq layout $(RECORDS_CONFIG)

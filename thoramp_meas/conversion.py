@@ -26,6 +26,8 @@ class Conversion:
     over: bool
     time_us: float      # registering clock edge to valid
     tap: int = None     # coarse tap held when S_C opened, where the record has s_c
+    crossing_tap: int = None  # tap on the line when the comparator first rose, where the record has comp
+    trip_ns: float = None     # that rise after the clock edge that put the tap on the line
 
     @property
     def ideal(self):
@@ -47,12 +49,37 @@ class Conversion:
             raise MeasurementError("the record has no s_c, so the coarse tap is not known")
         return self.tap - self.ideal_tap
 
+    @property
+    def registration_steps(self):
+        """Coarse steps between the tap on which the comparator rose and the tap held (1: late)."""
+        if self.tap is None or self.crossing_tap is None:
+            raise MeasurementError("the record lacks s_c or a coarse rise of comp")
+        return self.tap - self.crossing_tap
+
+
+def coarse_rise(time, comp, threshold, edge, period):
+    """(tap, ns after its clock edge) of the comparator's first rise in the coarse phase.
+
+    None where the comparator does not rise before the coarse phase ends. The
+    comparator must be low as the phase starts, or the rise would not be a decision.
+    """
+    begin = edge + COARSE_FIRST_CYCLE * period
+    end = edge + (COARSE_FIRST_CYCLE + COARSE_TAPS) * period
+    if value_at(time, comp, begin) >= threshold:
+        raise MeasurementError("the comparator is already high as the coarse phase starts")
+    rises = crossings(time, comp, threshold, "rise")
+    rises = rises[(rises > begin) & (rises < end)]
+    if rises.size == 0:
+        return None
+    cycle = int(math.floor((rises[0] - edge) / period))
+    return cycle - COARSE_FIRST_CYCLE + 1, (rises[0] - edge - cycle * period) * 1e9
+
 
 def conversions(waves):
     """Every conversion in the record, in order.
 
     The record holds time, vdd, clk, start, s_r, valid, over, code9..code0,
-    pix, vrt and vrb, and may hold s_c. A conversion starts at the first rising
+    pix, vrt and vrb, and may hold s_c and comp. A conversion starts at the first rising
     clock edge at which start is high and ends at the rising edge of valid. The
     pixel is sampled when S_R opens: from then on P1 floats and C_S keeps the
     line's level, whatever the line does before S_S opens. S_C opens last at the
@@ -94,6 +121,9 @@ def conversions(waves):
             if not 1 <= tap <= COARSE_TAPS:
                 raise MeasurementError(f"conversion {index}: S_C opens in cycle "
                                        f"{tap + COARSE_FIRST_CYCLE - 1}, outside the coarse phase")
+        rise = None
+        if "comp" in waves:
+            rise = coarse_rise(time, signal(waves, "comp"), threshold, edge, period)
         lsb = (value_at(time, signal(waves, "vrt"), window[1])
                - value_at(time, signal(waves, "vrb"), window[1])) / FULL_SCALE_CODES
         if lsb <= 0:
@@ -106,6 +136,8 @@ def conversions(waves):
             over=bool(read_bus(waves, ["over"], strobe, threshold)),
             time_us=(valid - edge) * 1e6,
             tap=tap,
+            crossing_tap=rise[0] if rise else None,
+            trip_ns=rise[1] if rise else None,
         ))
     return result
 
@@ -120,6 +152,8 @@ def report(items, judged):
                 f"error {item.error:+.2f} LSB, {item.time_us:.3f} us")
         if item.tap is not None:
             line += f", tap {item.tap} (on time {item.ideal_tap})"
+        if item.crossing_tap is not None:
+            line += f", comparator rose on tap {item.crossing_tap} after {item.trip_ns:.1f} ns"
         lines.append(line)
     return lines
 

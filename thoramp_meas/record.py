@@ -1,7 +1,7 @@
 """Short Markdown record of one bench run made outside CI by signoff sim.
 
     python3 -m thoramp_meas.record --title T --bench B --corner C --run DIR
-        [--cpu FILE] [--log FILE] --out doc/records/NAME.md
+        --commit REV [--cpu FILE] [--log FILE] --out doc/records/NAME.md
 
 The record lists what ran, every conversion line and every printed figure. A
 run that gave no figure is recorded as failed, and the script exits with 1
@@ -17,7 +17,7 @@ import sys
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 FAILURE = re.compile(r"ngspice:|exited with|not measured|\bERROR\b|\bError:")
 NETLISTS = re.compile(r"^Not a sign-off\.\s*(.*?)(;\s*runs in .*)?$")
-NOTE = re.compile(r"^(warm-up|judged|late|early|over|99|conversion|probe|vcm1).*", re.IGNORECASE)
+NOTE = re.compile(r"^(warm-up|judged|late|early|over|99|conversion|placement|probe|vcm1).*", re.IGNORECASE)
 
 
 def read_lines(path):
@@ -61,10 +61,10 @@ def netlists(log_lines):
     return "Netlists not stated by the run."
 
 
-def render(title, bench, corner, figures, notes, cpu, failure, simulated):
+def render(title, bench, corner, commit, figures, notes, cpu, failure, simulated):
     lines = [f"# {title}", ""]
-    lines.append(f"Bench `benches/{bench}.sp` at {corner}, run by `signoff sim` outside CI. "
-                 f"{simulated}")
+    lines.append(f"Bench `benches/{bench}.sp` at {corner}, run by `signoff sim` outside CI at "
+                 f"commit {commit}. {simulated}")
     if cpu is not None:
         lines.append(f"CPU time {cpu:.1f} minutes.")
     lines.append("")
@@ -85,6 +85,7 @@ def main(argv=None):
     parser.add_argument("--bench", required=True)
     parser.add_argument("--corner", required=True)
     parser.add_argument("--run", required=True, help="the --out folder of signoff sim")
+    parser.add_argument("--commit", required=True, help="the commit whose circuit was run")
     parser.add_argument("--cpu", help="output of /usr/bin/time -f '%%U %%S'")
     parser.add_argument("--log", help="what signoff sim printed")
     parser.add_argument("--out", required=True)
@@ -102,7 +103,9 @@ def main(argv=None):
         failure = f"no log in {folder}"
     elif not figures:
         failure = "the run printed no figure"
-    text = render(args.title, args.bench, args.corner, figures, notes,
+    if not args.commit.strip():
+        failure = failure or "no commit named"
+    text = render(args.title, args.bench, args.corner, args.commit.strip(), figures, notes,
                   cpu_minutes(args.cpu) if args.cpu else None, failure, netlists(log_lines))
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
     with open(args.out, "w") as handle:

@@ -12,12 +12,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-from flow.clock_gate_model import clock_gate_model
+from thoramp_model import ModelError, compile_harness
 
-ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["tests/cases/seq_tb.sv", "model/thoramp_model.sv", "rtl/thoramp_seq.sv"]
 COUNTS = ["failures", "reset_x_outputs"]
-BUILD_SECONDS = 60
 RUN_SECONDS = 120
 
 
@@ -63,20 +61,13 @@ def run(command, folder, seconds):
 
 
 def simulate(folder):
-    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
-    if not (iverilog and vvp):
-        raise BenchError("iverilog or vvp is not installed")
-    stdcell = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref"
-               / "sg13g2_stdcell")
-    gate = folder / "sg13g2_slgcp_1.v"
+    vvp = shutil.which("vvp")
+    if not vvp:
+        raise BenchError("vvp is not installed")
     try:
-        gate.write_text(clock_gate_model(stdcell))
-    except (OSError, SystemExit) as error:
-        raise BenchError(f"no clock gate model from the kit: {error}") from error
-
-    binary = folder / "seq_tb.vvp"
-    run([iverilog, "-g2012", "-s", "seq_tb", "-o", str(binary),
-         *[str(ROOT / source) for source in SOURCES], str(gate)], folder, BUILD_SECONDS)
+        binary = compile_harness(folder, "seq_tb", SOURCES)
+    except ModelError as error:
+        raise BenchError(str(error)) from error
     return run([vvp, "-n", str(binary), "+noise=0", "+seed=1"], folder, RUN_SECONDS)
 
 

@@ -132,8 +132,9 @@ class Model:
             return parse_codes(codes.read_text(), len(inputs))
 
 
-def build(folder):
-    """Compile the harness, the model, the sequencer and the kit's clock gate into folder."""
+def compile_harness(folder, top, sources):
+    """Compile the module top from sources (paths from the project's root) and the kit's
+    clock gate into folder, and return the binary."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     iverilog = _tool("iverilog")
@@ -143,7 +144,12 @@ def build(folder):
         gate.write_text(clock_gate_model(stdcell))
     except (OSError, SystemExit) as error:
         raise ModelError(f"no clock gate model from the kit: {error}") from error
-    binary = folder / "convert_tb.vvp"
-    _run([iverilog, "-g2012", "-s", "convert_tb", "-o", str(binary),
-          *[str(ROOT / source) for source in SOURCES], str(gate)], folder, BUILD_SECONDS)
-    return Model(folder, binary)
+    binary = folder / f"{top}.vvp"
+    _run([iverilog, "-g2012", "-s", top, "-o", str(binary),
+          *[str(ROOT / source) for source in sources], str(gate)], folder, BUILD_SECONDS)
+    return binary
+
+
+def build(folder):
+    """Compile the harness, the model, the sequencer and the kit's clock gate into folder."""
+    return Model(folder, compile_harness(folder, "convert_tb", SOURCES))
