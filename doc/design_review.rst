@@ -45,7 +45,7 @@ is not built yet.
      - An input 1 LSB above a coarse boundary: a slow comparator latches its stale coarse state as the first fine code, 17 LSB low.
      - serious
      - The fine ramp runs from tap 63 back towards the held level, so the fine phase starts deeper in the tripped state; D = 32 k + 15 − j.
-     - dc at every corner converts two inputs meant for 511 and 513 LSB (boundary_step_lsb, code_error_lsb); the bench pixel moves them to about 500 and 503 LSB, so the case across a boundary is still open (signoff/pending, dc_boundary_inputs). tests/test_seq_rtl.py has a comparator that answers 40 ns late.
+     - dc at every corner converts one code either side of a coarse boundary, placed from a measurement (R15). `make record-decision` at ss_cold (doc/records/decision_ss_cold.md, e06d3d9, extracted core) places three inputs 0.27 to 0.68 LSB past tap 16, where the comparator rose 27.2 to 31.8 ns after the tap's edge; all three were registered a step late, on tap 17, and their codes lie within 0.66 LSB of the on-time warm-up conversion's error. tests/test_seq_rtl.py has a comparator that answers 40 ns late.
    * - R6
      - Logic power was 3 to 5 times low, and a sequencer in d_cosim draws nothing from the column supply.
      - serious
@@ -95,7 +95,7 @@ is not built yet.
      - An early coarse decision leaves the comparator untripped; the first fine sample reads as a return and gives j = 0.
      - serious
      - A return counts only after a tripped sample in the fine phase; with none, j = 0 and over is set.
-     - tests/test_seq_rtl.py (case A, early decision); `make record-decision` forces an early coarse decision on transistors at ss_cold with a 10 mV step on vcm1 (doc/records/decision_ss_cold.md: decided one tap early, code within 1 LSB of the on-time conversion).
+     - tests/test_seq_rtl.py (case A, early decision); `make record-decision` forces an early coarse decision on transistors at ss_cold with a 10 mV step on vcm1 (doc/records/decision_ss_cold.md at e06d3d9: decided one tap early, code error within 0.85 LSB of the on-time conversion's).
    * - S4
      - vrt follows the reset level but vrb was fixed at 0.5 V, so full scale moved with the pixel.
      - serious

@@ -108,6 +108,7 @@ Figures are from `signoff sim` of rampbuf, trim, ladder and noise, with the gene
 - **ftrim 31 no longer right.** After the re-range, ftrim = 31 made the fine step about 8 % large and the boundary step read 4 to 7 codes. The conversion benches run at ftrim = 16, beside the trim bench's 15.1 to 17.1.
 - **The kit-cell conversion record.** `v(xdut.xcol.s_r)` does not exist, because s_r is a port of the column; the node is `xdut.s_r`. That cost one 50-minute run. At reltol 1e-3 that deck also stopped with a time step too small at 1.57 us, so it runs at 1e-4 and takes 56 minutes of CPU.
 - **A flat offset on the extracted core.** The extracted core converts about 6 to 7 LSB low at tt and ss_cold (convert, top, reset_offset). It is within the 8 LSB rows of convert and top, with little margin. Most of it is S_C's injection when it opens at the decision, which the coarse-phase offset benches do not see (listed as fine_phase_offset).
+- **The late decision came on time.** The first record placed its input 0.3 LSB below tap 16 by the ideal ladder, but the chain's coarse threshold sits about 0.65 LSB early at ss_cold and the placed input sampled 0.18 LSB below its target, so the comparator saw about 1.1 LSB of overdrive and decided within the half cycle. The record could not tell either, because it judged lateness against the ideal code, which cannot place a decision within a fraction of an LSB of a tap. The bench now places three inputs 0.45, 0.65 and 0.85 LSB past the tap's ideal level, and the conversion reader takes the tap on which the comparator's own output rose; at e06d3d9 all three rose on tap 16 after 27.2 to 31.8 ns and were held on tap 17 (doc/records/decision_ss_cold.md).
 
 ## Column model and calibration
 
