@@ -16,12 +16,14 @@ VDELTA delta 0 0.5
 * With the logic as transistors the step control stalled at 2.37 us, where S_C
 * opens at the decision. 10 Tohm from every node to ground lets it through; behind
 * it the floating nodes (P1, PreAmp2's inputs) discharge with a time constant of seconds.
+* With the clamp across PreAmp1's outputs it stalled again, on the clock's rising
+* edge next to the decision, and a largest step of 2 ns (not 10 ns) lets it through.
 .option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e13
 .save v(vdd) v(vdda) i(vdda) i(vdd) i(vddr) i(vdds) v(valid)
 
 .control
 set num_threads=1
-tran 1n 6.5u 0 10n uic
+tran 1n 6.5u 0 2n uic
 meas tran t_valid when v(valid)=0.6 rise=1
 meas tran i_col_a avg i(vdda) from=525n to=6.375u
 meas tran i_col_d avg i(vdd) from=525n to=6.375u

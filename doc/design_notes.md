@@ -57,7 +57,7 @@ Each entry is a failure met while designing the first transistor-level cut, with
 - **A wider S_C moved the held level.** Going from 2 to 4 um with the dummy at 1.3 times left -5.1 to -1.5 mV on P2 over 0.55 to 1.45 V at tt. The slope over the range is set by S_C itself and does not change with the dummy, which only shifts the level, so the dummy went to 1.6 times S_C (6.4 um): -1.3 to +2.6 mV at tt, -0.8 to +3.6 mV at ss_cold and -1.9 to +1.5 mV at ff_hot (a short deck holding the line at 0.55, 1.0 and 1.45 V while S_C opens, run with `signoff sim` outside the configuration). The slope is gain error (about 0.4 %), and the bow of up to 0.8 mV at mid-scale is within the dc row's 3 LSB.
 - **The droop bench first read 100 LSB.** It measured from before the signal sample, with the coarse line 100 mV from the threshold, so PreAmp2's inputs carried the amplified input, not droop. It now measures from after S_C closes, with the line 10 LSB from the threshold: 0.005 LSB at tt and 0.019 LSB at ff_hot.
 - **cmp_delay counted the chain's offset as overdrive.** Its 2 LSB step was placed against the ideal threshold, and the chain trips about 0.3 to 0.8 LSB early in the coarse phase, so the true overdrive was up to 2.8 LSB. Each case now first sweeps the line through the threshold at 20 uV/ns and places the step 2 LSB past the level it finds. On the extracted core with the faster coarse buffer, ss_cold then reads 20.33 ns (tap 1, vrt 50 mV high) against 19.64 ns before. With PreAmp1's tail at 10 uA it reads 19.74 ns, but the column power, 83.1 uW at tt after the wider S_C and the extraction, may not rise above the 81 uW it had, so PreAmp1 stays at 8 uA and the row is listed as unmet at ss_cold.
-- **The power bench stopped where S_C opens.** With the column logic as transistors, the transient stopped with a time step too small at 2.37 us, the decision of its mid-scale input, on the extracted core and the new buffers. `rshunt=1e13` lets it through (run at tt: 83.1 uW for the column and 990 uW for the ramp generator). A second variant, maxord=2 with tighter tolerances and no rshunt, had not finished when rshunt was chosen.
+- **The power bench stopped where S_C opens.** With the column logic as transistors, the transient stopped with a time step too small at 2.37 us, the decision of its mid-scale input, on the extracted core and the new buffers. `rshunt=1e13` lets it through (run at tt: 83.1 uW for the column and 990 uW for the ramp generator). A second variant, maxord=2 with tighter tolerances and no rshunt, had not finished when rshunt was chosen. With the clamp across PreAmp1's outputs (402b3d9) the transient stalled again, in the clean-clone run of d7bef8d, at 2.32 us, the start of the clock's rising edge next to the decision, so the power rows had no value and that run ended SIGNOFF FAIL. Run one at a time at tt: rshunt at 1 Tohm stalled at 2.37 us, maxord=2 at 2.32 us, gmin at 1e-11 with 1 Tohm at 2.37 us, itl4=100 at 2.32 us; a largest time step of 2 ns instead of 10 ns ran through (83.0 uW for the column, 989 uW for the ramp generator) and is what the bench uses. method=trap was stopped unfinished once that had passed.
 - **The planted PreAmp2 fault could not be caught.** It edited one load resistor in spice/preamp2.spice, but every bench simulates the extraction of the drawn core, which never reads that file, so offset_systematic read the same 0.33 mV with and without it. The circuit fault now sits in a block that stays schematic (the coarse buffer's Miller capacitor, caught by its phase margin row at 44 degrees).
 - **The crossings.** `make crossings` ran cmp_delay, rampbuf, trim, droop and offset at seven crossings of the specification's ranges (doc/crossings.md, extracted core). The comparator delay misses at the slow, hot, low-supply crossing (23.01 ns), with wcs passives at ff and 85 C (20.33 ns) and at tt (20.00 ns); the droop misses at ff, 85 C with either low supply (0.37 LSB) or wcs passives (0.20 LSB). Trim margin (13.8 codes or more) and the systematic offset hold at every crossing. In that run rampbuf did not finish at ss_cold_bcs within signoff's time limit while the machine also ran CI, which left the rampbuf rows without crossing figures, and reset_offset at the slow-hot crossing was stopped before it ran. Both are listed in signoff/pending.
 - **The crossings again, on the rewired core with the clamp.** `make crossings` at 402b3d9 (doc/crossings.md) read cmp_delay 22.02 ns at the slow, hot, low-supply crossing (23.01 before the wiring after PreAmp2 was redrawn), 19.39 ns at ff and 85 C with wcs passives and 19.21 ns at tt with wcs passives. The droop read 0.153 LSB at ff, 85 C and 1.08 V (0.37 before the clamp) and met the other six crossings. reset_offset ran at the slow, hot, low-supply crossing for the first time and read a code shift of 2.70 LSB against 2 LSB; its cause has not been analysed. The three misses are listed in signoff/pending.
