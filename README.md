@@ -37,26 +37,26 @@ Thoramp is a 10-bit column-parallel two-step single-slope ADC for the column rea
 
 ## Results
 
-The figures below come from `signoff run signoff/thoramp_core.toml` and `signoff run signoff/thoramp.toml` in .ci/run on a clean clone of commit 701686d, with an empty HOME. That run ended SIGNOFF PASS for thoramp_core and SIGNOFF OPEN for thoramp: 31 of its 33 specification items passed, the two that failed (input_noise and floating_input_droop) were both listed in signoff/pending, and the faults check caught all three planted faults (and thoramp_core's one). The next commits added a clamp across PreAmp1's outputs (402b3d9); the rows it moves were run again with `signoff sim signoff/thoramp.toml BENCH --corner C` on that circuit, and those cells name 402b3d9. The other rows of that circuit have not been through a whole CI run at the time of writing.
+The figures below come from `signoff run signoff/thoramp_core.toml` and `signoff run signoff/thoramp.toml` in .ci/run on a clean clone of commit d7bef8d, with an empty HOME, except the two power rows. That run ended SIGNOFF PASS for thoramp_core and SIGNOFF FAIL for thoramp: 31 of its 33 specification items passed, input_noise failed and is listed in signoff/pending, and the power bench's transient stopped with a time step too small at 2.32 us, so column_power and ramp_power_reported had no value. The faults check caught all three planted faults of thoramp (and thoramp_core's one). Commit b2cca2d sets the power bench's largest time step to 2 ns; the power rows come from `signoff sim signoff/thoramp.toml power --corner tt` on that deck. The whole CI run of the commit that carries this README is reported in the project's closing notes, not here.
 
-The column core is simulated as the capacitance-only extraction of its drawn layout; the ramp generator, the bench pixel and the sequencer's kit cells are schematic. The conversion benches (convert, dc, top, reset_offset) run the sequencer as its RTL through d_cosim, with kit buffer cells on every output; the power bench runs the column logic as the kit's transistor-level cells; `make record-cells` records one whole conversion with the column logic as kit cells (doc/records/convert_cells_tt.md: code 513, the same code as the RTL run of convert, in 56 minutes of CPU). Model rows come from the model (model/thoramp_model.sv) with its parameters from block runs on the extracted core at the same corner, calibrated from a mismatched seed.
+The column core is simulated as the capacitance-only extraction of its drawn layout; the ramp generator, the bench pixel and the sequencer's kit cells are schematic. The conversion benches (convert, dc, top, reset_offset) run the sequencer as its RTL through d_cosim, with kit buffer cells on every output; the power bench runs the column logic as the kit's transistor-level cells; `make record-cells` records one whole conversion with the column logic as kit cells (doc/records/convert_cells_tt.md: code 513, the same code as the RTL run of convert, in 56 minutes of CPU, on an earlier drawing of the core). Model rows come from the model (model/thoramp_model.sv) with its parameters from block runs on the extracted core at the same corner, calibrated from a mismatched seed.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source, run |
+| Row | Limit | tt | ss_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|
 | Mid-scale conversion code error (CDS, offset and gain included) | ≤ 8 LSB at tt | 6.11 | | | extracted core, convert |
 | Conversion time, start to valid | ≤ 6.0 us | 5.851 | 5.851 | 5.851 | extracted core, convert |
-| DC code error after a two-point endpoint fit (95 %, 5 %, one code either side of a coarse boundary) | ≤ 3 LSB | 0.81 | 0.06 | 0.89 | extracted core, dc |
+| DC code error after a two-point endpoint fit (95 %, 5 %, one code either side of a coarse boundary) | ≤ 3 LSB | 0.81 | 0.06 | 0.13 | extracted core, dc |
 | DC gain error (stretch row, reported) | ±1 % | 0.14 % | 0.02 % | 0.06 % | extracted core, dc |
 | 99 % input with sh_delay = 3, code error (project row) | ≤ 8 LSB at tt | 7.23 | | | extracted core, top |
 | Input above full scale not reading 1023 with over (project row) | 0 | 0 | 0 | 0 | extracted core, top |
-| Comparator delay, 2 LSB past the measured threshold, worst of taps 1, 16, 31 and vrt ±50 mV | ≤ 20 ns | 17.87 | 19.35 | 16.74 | extracted core, cmp_delay, 402b3d9 (17.85, 19.30, 16.97 in the CI run) |
-| The same on the drawn core's own configuration | ≤ 20 ns | 17.85 | 19.30 | 16.97 | extracted core, thoramp_core |
-| Comparator delay, 16 LSB past (project row) | ≤ 17 ns | 8.20 | 8.22 | 8.40 | extracted core, cmp_delay, 402b3d9 |
-| Untrimmed offset, sigma of 30 fixed-seed samples | ≤ 3 mV | 2.98 | | | extracted core, offset, 402b3d9 (2.78 in the CI run) |
-| Offset with nominal devices (project row) | ±2 mV | 0.27 | 0.34 | 0.05 | extracted core, offset; tt at 402b3d9 |
+| Comparator delay, 2 LSB past the measured threshold, worst of taps 1, 16, 31 and vrt ±50 mV | ≤ 20 ns | 17.87 | 19.35 | 16.74 | extracted core, cmp_delay |
+| The same on the drawn core's own configuration | ≤ 20 ns | 17.87 | 19.35 | 16.74 | extracted core, thoramp_core |
+| Comparator delay, 16 LSB past (project row) | ≤ 17 ns | 8.20 | 8.22 | 8.40 | extracted core, cmp_delay |
+| Untrimmed offset, sigma of 30 fixed-seed samples | ≤ 3 mV | 2.98 | | | extracted core, offset |
+| Offset with nominal devices (project row) | ±2 mV | 0.27 | 0.33 | 0.06 | extracted core, offset |
 | Input noise with the held and sampled ramp line terms, at 27 C / 85 C | ≤ 300 uV | **309 / 333** | | | extracted core, noise |
-| Column power, logic as kit cells | ≤ 100 uW | 83.0 | | | extracted core, power |
-| Ramp generator power (stretch row, reported) | ≤ 1000 uW | 989 | | | schematic, power |
+| Column power, logic as kit cells | ≤ 100 uW | 83.0 | | | extracted core, power (b2cca2d) |
+| Ramp generator power (stretch row, reported) | ≤ 1000 uW | 989 | | | schematic, power (b2cca2d) |
 | Coarse / fine buffer phase margin, worst of 3.0 and 3.6 pF | ≥ 60 deg | 66.0 / 74.6 | 62.9 / 78.7 | 64.9 / 70.2 | schematic, rampbuf |
 | Coarse step error at 25 ns, rated load (project row) | ≤ 0.5 LSB | 0.037 | 0.136 | 0.007 | schematic, rampbuf |
 | Fine trim: distance of the needed code from the range's ends (project row) | ≥ 2 codes | 15.1 | 13.5 | 13.9 | extracted core, trim |
@@ -64,21 +64,21 @@ The column core is simulated as the capacitance-only extraction of its drawn lay
 | Fine trim margin, every one of 30 samples (project row) | ≥ 2 codes | 14.50 (least) | | | extracted core, trim |
 | Coarse ladder unit sigma, 30 samples (project row) | ≤ 0.6 % | 0.18 | | | schematic, ladder |
 | Code shift, vrt 0.1 V above and below the reset level (project row) | ≤ 2 LSB | 0.75 | | | extracted core, reset_offset |
-| Droop of PreAmp2's floating inputs after a bright input (project row) | ≤ 0.1 LSB | 0.022 | 0.010 | 0.089 | extracted core, droop, 402b3d9 (0.030, 0.010, **0.135** in the CI run, before the clamp) |
+| Droop of PreAmp2's floating inputs after a bright input (project row) | ≤ 0.1 LSB | 0.022 | 0.010 | 0.089 | extracted core, droop |
 | Drawn core: DRC errors, LVS | 0, match | 0, match | | | thoramp_core |
 | Column pitch (stretch row) | ≤ 10 um | **23.8** | | | thoramp_core |
-| DNL after calibration, 32 conversions a code | ≤ 0.8 LSB | 0.28 | 0.25 | 0.44 | model, linearity |
-| INL after calibration | ≤ 1.5 LSB | 0.63 | 0.74 | 1.02 | model, linearity |
+| DNL after calibration, 32 conversions a code | ≤ 0.8 LSB | 0.34 | 0.29 | 0.44 | model, linearity |
+| INL after calibration | ≤ 1.5 LSB | 0.49 | 0.77 | 1.03 | model, linearity |
 | Missing codes after calibration | 0 | 0 | 0 | 0 | model, linearity |
-| SNDR, 95 % sine (stretch row) | ≥ 58 dB | 59.6 | 58.9 | 58.2 | model, sndr |
+| SNDR, 95 % sine (stretch row) | ≥ 58 dB | 59.2 | 58.9 | 58.3 | model, sndr |
 | Model against transistors, four DC codes | ≤ 2 LSB | 1 | 1 | 1 | model and extracted core, dc |
-| Nine model DC codes after an endpoint fit | ≤ 3 LSB | 0.50 | 1.00 | 1.25 | model, dc |
+| Nine model DC codes after an endpoint fit | ≤ 3 LSB | 0.75 | 1.00 | 1.13 | model, dc |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL, seq_tb |
 | Sequencer setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 1.55 / 0.117 | | | routed kit cells, seq_flow |
 | Sequencer routing and DRC violations | 0 | 0 | | | routed kit cells, seq_flow |
 | Sequencer power, the flow's estimate (stretch row) | ≤ 35 uW | **162** | | | routed kit cells, seq_flow |
 
-Figures in bold miss their limit; each such binding row, with its reason and its recorded attempts, stands in signoff/pending, which CI prints before the sign-off runs. `make crossings` runs the short block benches at seven crossings of the specification's ranges and writes doc/crossings.md (at 402b3d9): the comparator delay misses at the slow, hot, low-supply crossing (22.02 ns), the droop at the fast, hot, low-supply one (0.153 LSB) and reset_offset's code shift at the slow, hot, low-supply one (2.70 LSB); all three are listed.
+Figures in bold miss their limit; each such binding row, with its reason and its recorded attempts, stands in signoff/pending, which CI prints before the sign-off runs. `make crossings` runs the short block benches at seven crossings of the specification's ranges and writes doc/crossings.md (at 402b3d9, the same circuit): the comparator delay misses at the slow, hot, low-supply crossing (22.02 ns), the droop at the fast, hot, low-supply one (0.153 LSB) and reset_offset's code shift at the slow, hot, low-supply one (2.70 LSB); all three are listed. `make record-decision` (doc/records/decision_ss_cold.md, e06d3d9) converts three inputs at ss_cold whose coarse decisions were registered a step late, and one moved a step early, each within 0.86 LSB of an on-time conversion's code error.
 
 ## Running it
 
@@ -89,7 +89,7 @@ make setup convert      # installs the Python packages, builds the sequencer and
 make test               # pytest, then `signoff run` on signoff/thoramp_core.toml and signoff/thoramp.toml
 ```
 
-`signoff` is the machine's sign-off command and a tool this project needs; it runs the benches at every corner, draws nothing and holds each figure to the specification. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. On 8 cores the whole .ci/run took 62 minutes in the run above (287 minutes of CPU), most of it the conversion benches on the extracted core and the power bench, whose column logic runs as transistors and takes about 27 minutes alone, then signoff's faults check (19 minutes).
+`signoff` is the machine's sign-off command and a tool this project needs; it runs the benches at every corner, draws nothing and holds each figure to the specification. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. On 8 cores the whole .ci/run took about 62 minutes for 701686d (287 minutes of CPU), most of it the conversion benches on the extracted core and the power bench, whose column logic runs as transistors and takes about 27 minutes alone, then signoff's faults check (19 minutes).
 
 The model runs in Icarus Verilog (`iverilog -g2012`). Each model bench (linearity, sndr, and the post of dc) runs its own block simulations at its corner through signoff's header and netlist before the model converts, and calibrates the column from its codes (doc/datasheet.md gives the procedure). seq_tb runs the sequencer's self-checking testbench around the model, and seq_flow takes the sequencer through the kit's stock OpenROAD flow in $FLOW_HOME.
 

@@ -51,50 +51,50 @@ sh_delay matters mostly at the top of the range. With sh_delay of 1 or more, a d
 
 | Corner | ftrim found | sh_delay found | Fine step at the chosen ftrim |
 |---|---|---|---|
-| tt | 15 | 0 | 1.0011 LSB |
-| ss_cold | 13 | 0 | 0.9972 LSB |
-| ff_hot | 17 | 0 | 0.9997 LSB |
+| tt | 15 | 0 | 1.0014 LSB |
+| ss_cold | 13 | 0 | 0.9984 LSB |
+| ff_hot | 17 | 0 | 1.0002 LSB |
 
-Run: the linearity bench in the clean-clone CI run of commit 701686d (model with the ladder of mismatch seed 7). The trim bench (transistors) of the same run reads the needed code within one or two: 15.1 at tt, 13.5 at ss_cold and 17.1 at ff_hot. With the clamp of 402b3d9 the block runs that feed the model change slightly; those trims have not been read again.
+Run: the linearity bench in the clean-clone CI run of commit d7bef8d (model with the ladder of mismatch seed 7). The trim bench (transistors) of the same run reads the needed code within one or two: 15.1 at tt, 13.5 at ss_cold and 17.1 at ff_hot.
 
 ## Characteristics
 
-Transistor and model figures are from `signoff run` in .ci/run on a clean clone of commit 701686d (with an empty HOME), unless the run column names 402b3d9: those rows moved with the clamp across PreAmp1's outputs and were run again with `signoff sim signoff/thoramp.toml BENCH` on that circuit. Rows of the specification that miss their limit are listed in signoff/pending with their reasons and recorded attempts.
+Transistor and model figures are from `signoff run` in .ci/run on a clean clone of commit d7bef8d (with an empty HOME). In that run the power bench's transient stopped at 2.32 us with a time step too small, so the two power rows come from `signoff sim signoff/thoramp.toml power --corner tt` at b2cca2d, whose bench takes a largest step of 2 ns. Rows of the specification that miss their limit are listed in signoff/pending with their reasons and recorded attempts.
 
 | Item | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| Conversion time, start to valid | ≤ 6.0 us | 5.851 us | 5.851 us | 5.851 us | extracted core | convert, 701686d |
-| Mid-scale code error, CDS, offset and gain included | ≤ 8 LSB at tt | 6.11 LSB | | | extracted core | convert, 701686d |
-| DC error after an endpoint fit (95 %, 5 %, one code either side of a coarse boundary) | ≤ 3 LSB | 0.81 | 0.06 | 0.89 | extracted core | dc, 701686d |
-| Gain error (reported) | ±1 % | 0.14 % | 0.02 % | 0.06 % | extracted core | dc, 701686d |
-| Comparator delay, 2 LSB past, worst of taps 1, 16, 31 and vrt ±50 mV | ≤ 20 ns | 17.87 ns | 19.35 ns | 16.74 ns | extracted core | cmp_delay, 402b3d9 |
-| Offset, sigma of 30 fixed-seed samples | ≤ 3 mV | 2.98 mV | | | extracted core | offset, 402b3d9 |
-| Droop of PreAmp2's floating inputs after a bright input | ≤ 0.1 LSB | 0.022 | 0.010 | 0.089 | extracted core | droop, 402b3d9 |
-| Input noise at 27 C / 85 C (.noise estimate) | ≤ 300 uV | **309 / 333 uV** | | | extracted core | noise, 701686d |
-| Column power, logic as kit cells | ≤ 100 uW | 83.0 uW | | | extracted core | power, 701686d |
-| Ramp generator power (reported) | ≤ 1000 uW | 989 uW | | | schematic | power, 701686d |
-| Coarse / fine buffer phase margin | ≥ 60° | 66.0 / 74.6° | 62.9 / 78.7° | 64.9 / 70.2° | schematic | rampbuf, 701686d |
-| DNL after calibration, 32 conversions a code | ≤ 0.8 LSB | 0.28 | 0.25 | 0.44 | model | linearity, 701686d |
-| INL after calibration | ≤ 1.5 LSB | 0.63 | 0.74 | 1.02 | model | linearity, 701686d |
-| Missing codes after calibration | 0 | 0 | 0 | 0 | model | linearity, 701686d |
-| SNDR, 95 % sine, 4096 samples (stretch) | ≥ 58 dB | 59.6 dB | 58.9 dB | 58.2 dB | model | sndr, 701686d |
-| Model against transistors on the four DC codes | ≤ 2 LSB | 1 LSB | 1 LSB | 1 LSB | model and extracted core | dc, 701686d |
-| Nine model DC codes after an endpoint fit | ≤ 3 LSB | 0.50 LSB | 1.00 LSB | 1.25 LSB | model | dc, 701686d |
+| Conversion time, start to valid | ≤ 6.0 us | 5.851 us | 5.851 us | 5.851 us | extracted core | convert, d7bef8d |
+| Mid-scale code error, CDS, offset and gain included | ≤ 8 LSB at tt | 6.11 LSB | | | extracted core | convert, d7bef8d |
+| DC error after an endpoint fit (95 %, 5 %, one code either side of a coarse boundary) | ≤ 3 LSB | 0.81 | 0.06 | 0.13 | extracted core | dc, d7bef8d |
+| Gain error (reported) | ±1 % | 0.14 % | 0.02 % | 0.06 % | extracted core | dc, d7bef8d |
+| Comparator delay, 2 LSB past, worst of taps 1, 16, 31 and vrt ±50 mV | ≤ 20 ns | 17.87 ns | 19.35 ns | 16.74 ns | extracted core | cmp_delay, d7bef8d |
+| Offset, sigma of 30 fixed-seed samples | ≤ 3 mV | 2.98 mV | | | extracted core | offset, d7bef8d |
+| Droop of PreAmp2's floating inputs after a bright input | ≤ 0.1 LSB | 0.022 | 0.010 | 0.089 | extracted core | droop, d7bef8d |
+| Input noise at 27 C / 85 C (.noise estimate) | ≤ 300 uV | **309 / 333 uV** | | | extracted core | noise, d7bef8d |
+| Column power, logic as kit cells | ≤ 100 uW | 83.0 uW | | | extracted core | power, b2cca2d |
+| Ramp generator power (reported) | ≤ 1000 uW | 989 uW | | | schematic | power, b2cca2d |
+| Coarse / fine buffer phase margin | ≥ 60° | 66.0 / 74.6° | 62.9 / 78.7° | 64.9 / 70.2° | schematic | rampbuf, d7bef8d |
+| DNL after calibration, 32 conversions a code | ≤ 0.8 LSB | 0.34 | 0.29 | 0.44 | model | linearity, d7bef8d |
+| INL after calibration | ≤ 1.5 LSB | 0.49 | 0.77 | 1.03 | model | linearity, d7bef8d |
+| Missing codes after calibration | 0 | 0 | 0 | 0 | model | linearity, d7bef8d |
+| SNDR, 95 % sine, 4096 samples (stretch) | ≥ 58 dB | 59.2 dB | 58.9 dB | 58.3 dB | model | sndr, d7bef8d |
+| Model against transistors on the four DC codes | ≤ 2 LSB | 1 LSB | 1 LSB | 1 LSB | model and extracted core | dc, d7bef8d |
+| Nine model DC codes after an endpoint fit | ≤ 3 LSB | 0.75 LSB | 1.00 LSB | 1.13 LSB | model | dc, d7bef8d |
 
-The record of `make linearity` (doc/linearity.md, 64 conversions a code after calibration, at 2581268, whose circuit is that of 701686d) read DNL 0.28, 0.22 and 0.40 LSB and INL 0.51, 0.79 and 1.04 LSB at tt, ss_cold and ff_hot.
+The record of `make linearity` (doc/linearity.md, 64 conversions a code after calibration) was made at 2581268, before the clamp across PreAmp1's outputs; it read DNL 0.28, 0.22 and 0.40 LSB and INL 0.51, 0.79 and 1.04 LSB at tt, ss_cold and ff_hot, and was not made again.
 
 ## Model parameters
 
-Each model bench runs these block simulations itself at its own corner (model/README.md lists the decks). From the linearity runs of the clean-clone CI run of 701686d:
+Each model bench runs these block simulations itself at its own corner (model/README.md lists the decks). From the linearity runs of the clean-clone CI run of d7bef8d:
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | alpha (P1 against P2) | 0.936 | 0.942 | 0.930 |
 | beta (P2 against P3) | 0.867 | 0.877 | 0.855 |
-| Coarse-phase threshold at P2 | +0.53 mV | +0.60 mV | +0.28 mV |
-| Fine-phase threshold at P2 | +1.53 mV | +1.48 mV | +1.45 mV |
-| S_C's shift on P2 at 0.55 / 1.0 / 1.45 V | −2.5 / −3.7 / −4.1 mV | −2.4 / −3.4 / −2.8 mV | −2.9 / −4.3 / −5.1 mV |
-| Coarse delay at 1, 2, 4, 16 LSB (mid-scale, vrt on the reset level) | 18.3, 15.2, 12.3, 8.2 ns | 19.6, 16.0, 12.8, 8.3 ns | 17.4, 14.7, 12.2, 8.6 ns |
+| Coarse-phase threshold at P2 | +0.51 mV | +0.58 mV | +0.29 mV |
+| Fine-phase threshold at P2 | +1.51 mV | +1.47 mV | +1.51 mV |
+| S_C's shift on P2 at 0.55 / 1.0 / 1.45 V | −2.5 / −4.0 / −4.1 mV | −2.5 / −3.4 / −2.8 mV | −2.9 / −4.4 / −5.2 mV |
+| Coarse delay at 1, 2, 4, 16 LSB (mid-scale, vrt on the reset level) | 18.3, 15.2, 12.3, 8.2 ns | 19.6, 16.0, 12.8, 8.3 ns | 17.3, 14.7, 12.2, 8.4 ns |
 | Fine return delay with S_BW at about 1 LSB | 97 ns | 97 ns | 96 ns |
 
 The fine return takes about two cycles against the one cycle that the sequencer's code adds back, and together with S_C's shift and the fine-phase threshold this is the 5 to 7 LSB by which codes read low before the endpoint fit.
@@ -105,12 +105,12 @@ The sequencer (rtl/thoramp_seq.sv) is checked by seq_tb, a self-checking testben
 
 | Item | Limit | Value | Run |
 |---|---|---|---|
-| seq_tb failures | 0 | 0 | seq_tb, 701686d |
-| Outputs unknown after reset | 0 | 0 | seq_tb, 701686d |
-| Worst setup slack, slow and fast, derated 5 % | ≥ 0 | 1.55 ns (slow) | seq_flow, 701686d |
-| Worst hold slack, slow and fast, derated 5 % | ≥ 0 | 0.117 ns (fast) | seq_flow, 701686d |
-| Routing and DRC violations (density rules excluded) | 0 | 0 | seq_flow, 701686d |
-| Sequencer power at 20 MHz, the flow's estimate (stretch) | ≤ 35 uW | **162 uW** (fast), 106 uW (slow) | seq_flow, 701686d |
+| seq_tb failures | 0 | 0 | seq_tb, d7bef8d |
+| Outputs unknown after reset | 0 | 0 | seq_tb, d7bef8d |
+| Worst setup slack, slow and fast, derated 5 % | ≥ 0 | 1.55 ns (slow) | seq_flow, d7bef8d |
+| Worst hold slack, slow and fast, derated 5 % | ≥ 0 | 0.117 ns (fast) | seq_flow, d7bef8d |
+| Routing and DRC violations (density rules excluded) | 0 | 0 | seq_flow, d7bef8d |
+| Sequencer power at 20 MHz, the flow's estimate (stretch) | ≤ 35 uW | **162 uW** (fast), 106 uW (slow) | seq_flow, d7bef8d |
 
 The flow's power estimate uses OpenSTA's default switching activity and counts the clock-gated registers as clocked every cycle, so it is far above what the column logic draws; an estimate from the testbench's activity is not built.
 
