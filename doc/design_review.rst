@@ -115,7 +115,7 @@ is not built yet.
      - cmp_delay read 19.3 ns at ss_cold and 20.6 ns at the slow, hot, low-supply crossing, with 8 ns of it in a fixed 770 ohm stand-in for the buffer.
      - serious
      - cmp_delay drives the line through the real coarse buffer; the coarse buffer runs 220 uA with 1.2 pF of Cc (90 to 110 MHz); S_C is 4 um.
-     - cmp_delay at every corner (comparator_delay): 17.85, 19.30 and 16.97 ns at tt, ss_cold and ff_hot on the extracted core once the wiring after PreAmp2 was redrawn (``signoff run signoff/thoramp_core.toml`` at 2581268; 20.33 ns at ss_cold before); `make crossings` at 402b3d9 (doc/crossings.md): 22.02 ns at the slow, hot, low-supply crossing, 19.39 and 19.21 ns at ff_hot and tt with wcs passives.
+     - cmp_delay at every corner (comparator_delay): 17.85, 19.30 and 16.97 ns at tt, ss_cold and ff_hot on the extracted core once the wiring after PreAmp2 was redrawn (``signoff run signoff/thoramp_core.toml`` at 2581268; 20.33 ns at ss_cold before), and 17.87, 19.35 and 16.74 ns with the clamp across PreAmp1's outputs (clean-clone run of d7bef8d); `make crossings` at 402b3d9 (doc/crossings.md): 22.02 ns at the slow, hot, low-supply crossing, 19.39 and 19.21 ns at ff_hot and tt with wcs passives.
    * - R15
      - The dc bench's boundary inputs sampled about 11 LSB below their targets.
      - minor
@@ -174,13 +174,13 @@ is not built yet.
    * - V6
      - droop held the comparator near its threshold, a case that never lasts a conversion; a bright input moves PreAmp2's stored difference by 0.135 LSB at ff_hot.
      - minor
-     - droop follows a bright input; limiting PreAmp1's output swing is planned.
-     - droop at every corner (floating_input_droop), unmet at ff_hot and listed.
+     - droop follows a bright input; an hv NMOS clamp across PreAmp1's outputs (XCL1) feeds the starved side.
+     - droop at every corner (floating_input_droop): 0.022, 0.010 and 0.089 LSB at tt, ss_cold and ff_hot in the clean-clone run of d7bef8d; 0.153 LSB at the fast, hot, low-supply crossing, listed.
    * - V7
      - The column draws about 80 uW against the plan's 48 uW, with PreAmp2 at 18 uA and PreAmp3 at 9 uA.
      - minor
      - None in this revision: PreAmp2 18 to 12.4 uA would save 7 uW for 0.6 ns of delay, which ss_cold does not have.
-     - power at tt (column_power): 83.1 uW.
+     - power at tt (column_power): 83.0 uW (``signoff sim signoff/thoramp.toml power --corner tt`` at b2cca2d).
    * - M1
      - With sh_delay of 1 or more, a decision at tap 32 opens S_H together with S_C (S_H is forced open in cycle 51), so the last coarse interval alone carries S_H's early shift (0.65 LSB at tt). Calibration compared the settings on ramps of 4 conversions a code, whose largest DNL was set by the count, took sh_delay 1 at tt, and the final ramp read 0.82 LSB of DNL at code 986.
      - serious

@@ -37,7 +37,7 @@ Thoramp is a 10-bit column-parallel two-step single-slope ADC for the column rea
 
 ## Results
 
-The figures below come from `signoff run signoff/thoramp_core.toml` and `signoff run signoff/thoramp.toml` in .ci/run on a clean clone of commit d7bef8d, with an empty HOME, except the two power rows. That run ended SIGNOFF PASS for thoramp_core and SIGNOFF FAIL for thoramp: 31 of its 33 specification items passed, input_noise failed and is listed in signoff/pending, and the power bench's transient stopped with a time step too small at 2.32 us, so column_power and ramp_power_reported had no value. The faults check caught all three planted faults of thoramp (and thoramp_core's one). Commit b2cca2d sets the power bench's largest time step to 2 ns; the power rows come from `signoff sim signoff/thoramp.toml power --corner tt` on that deck. The whole CI run of the commit that carries this README is reported in the project's closing notes, not here.
+The figures below come from `signoff run signoff/thoramp_core.toml` and `signoff run signoff/thoramp.toml` in .ci/run on a clean clone of commit 4534359, with an empty HOME, which took 65 minutes on 8 cores (294 minutes of CPU). That run ended SIGNOFF PASS for thoramp_core and SIGNOFF OPEN for thoramp: 32 of its 33 specification items passed, the one that failed (input_noise) is listed in signoff/pending, and the faults check caught all three planted faults of thoramp (and thoramp_core's one). Every figure of that run equals the run of d7bef8d, where the power bench's transient had stopped at 2.32 us; b2cca2d gave that bench a largest time step of 2 ns. The commit after 4534359 changed only documents, the generated records and the reason given in one signoff/pending row.
 
 The column core is simulated as the capacitance-only extraction of its drawn layout; the ramp generator, the bench pixel and the sequencer's kit cells are schematic. The conversion benches (convert, dc, top, reset_offset) run the sequencer as its RTL through d_cosim, with kit buffer cells on every output; the power bench runs the column logic as the kit's transistor-level cells; `make record-cells` records one whole conversion with the column logic as kit cells (doc/records/convert_cells_tt.md: code 513, the same code as the RTL run of convert, in 56 minutes of CPU, on an earlier drawing of the core). Model rows come from the model (model/thoramp_model.sv) with its parameters from block runs on the extracted core at the same corner, calibrated from a mismatched seed.
 
@@ -55,8 +55,8 @@ The column core is simulated as the capacitance-only extraction of its drawn lay
 | Untrimmed offset, sigma of 30 fixed-seed samples | ≤ 3 mV | 2.98 | | | extracted core, offset |
 | Offset with nominal devices (project row) | ±2 mV | 0.27 | 0.33 | 0.06 | extracted core, offset |
 | Input noise with the held and sampled ramp line terms, at 27 C / 85 C | ≤ 300 uV | **309 / 333** | | | extracted core, noise |
-| Column power, logic as kit cells | ≤ 100 uW | 83.0 | | | extracted core, power (b2cca2d) |
-| Ramp generator power (stretch row, reported) | ≤ 1000 uW | 989 | | | schematic, power (b2cca2d) |
+| Column power, logic as kit cells | ≤ 100 uW | 83.0 | | | extracted core, power |
+| Ramp generator power (stretch row, reported) | ≤ 1000 uW | 989 | | | schematic, power |
 | Coarse / fine buffer phase margin, worst of 3.0 and 3.6 pF | ≥ 60 deg | 66.0 / 74.6 | 62.9 / 78.7 | 64.9 / 70.2 | schematic, rampbuf |
 | Coarse step error at 25 ns, rated load (project row) | ≤ 0.5 LSB | 0.037 | 0.136 | 0.007 | schematic, rampbuf |
 | Fine trim: distance of the needed code from the range's ends (project row) | ≥ 2 codes | 15.1 | 13.5 | 13.9 | extracted core, trim |
@@ -89,7 +89,7 @@ make setup convert      # installs the Python packages, builds the sequencer and
 make test               # pytest, then `signoff run` on signoff/thoramp_core.toml and signoff/thoramp.toml
 ```
 
-`signoff` is the machine's sign-off command and a tool this project needs; it runs the benches at every corner, draws nothing and holds each figure to the specification. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. On 8 cores the whole .ci/run took about 62 minutes for 701686d (287 minutes of CPU), most of it the conversion benches on the extracted core and the power bench, whose column logic runs as transistors and takes about 27 minutes alone, then signoff's faults check (19 minutes).
+`signoff` is the machine's sign-off command and a tool this project needs; it runs the benches at every corner, draws nothing and holds each figure to the specification. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. On 8 cores the whole .ci/run took 65 minutes for 4534359 (294 minutes of CPU), most of it the conversion benches on the extracted core and the power bench, whose column logic runs as transistors and takes about 27 minutes alone, then signoff's faults check (18 minutes).
 
 The model runs in Icarus Verilog (`iverilog -g2012`). Each model bench (linearity, sndr, and the post of dc) runs its own block simulations at its corner through signoff's header and netlist before the model converts, and calibrates the column from its codes (doc/datasheet.md gives the procedure). seq_tb runs the sequencer's self-checking testbench around the model, and seq_flow takes the sequencer through the kit's stock OpenROAD flow in $FLOW_HOME.
 

@@ -59,7 +59,7 @@ Run: the linearity bench in the clean-clone CI run of commit d7bef8d (model with
 
 ## Characteristics
 
-Transistor and model figures are from `signoff run` in .ci/run on a clean clone of commit d7bef8d (with an empty HOME). In that run the power bench's transient stopped at 2.32 us with a time step too small, so the two power rows come from `signoff sim signoff/thoramp.toml power --corner tt` at b2cca2d, whose bench takes a largest step of 2 ns. Rows of the specification that miss their limit are listed in signoff/pending with their reasons and recorded attempts.
+Transistor and model figures are from `signoff run` in .ci/run on a clean clone of commit 4534359 (with an empty HOME); every figure of that run equals the run of d7bef8d that the run column names, whose power bench stopped before the end of its transient (b2cca2d gave it a largest step of 2 ns). Rows of the specification that miss their limit are listed in signoff/pending with their reasons and recorded attempts.
 
 | Item | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
@@ -71,8 +71,8 @@ Transistor and model figures are from `signoff run` in .ci/run on a clean clone 
 | Offset, sigma of 30 fixed-seed samples | ≤ 3 mV | 2.98 mV | | | extracted core | offset, d7bef8d |
 | Droop of PreAmp2's floating inputs after a bright input | ≤ 0.1 LSB | 0.022 | 0.010 | 0.089 | extracted core | droop, d7bef8d |
 | Input noise at 27 C / 85 C (.noise estimate) | ≤ 300 uV | **309 / 333 uV** | | | extracted core | noise, d7bef8d |
-| Column power, logic as kit cells | ≤ 100 uW | 83.0 uW | | | extracted core | power, b2cca2d |
-| Ramp generator power (reported) | ≤ 1000 uW | 989 uW | | | schematic | power, b2cca2d |
+| Column power, logic as kit cells | ≤ 100 uW | 83.0 uW | | | extracted core | power, 4534359 |
+| Ramp generator power (reported) | ≤ 1000 uW | 989 uW | | | schematic | power, 4534359 |
 | Coarse / fine buffer phase margin | ≥ 60° | 66.0 / 74.6° | 62.9 / 78.7° | 64.9 / 70.2° | schematic | rampbuf, d7bef8d |
 | DNL after calibration, 32 conversions a code | ≤ 0.8 LSB | 0.34 | 0.29 | 0.44 | model | linearity, d7bef8d |
 | INL after calibration | ≤ 1.5 LSB | 0.49 | 0.77 | 1.03 | model | linearity, d7bef8d |
@@ -81,7 +81,7 @@ Transistor and model figures are from `signoff run` in .ci/run on a clean clone 
 | Model against transistors on the four DC codes | ≤ 2 LSB | 1 LSB | 1 LSB | 1 LSB | model and extracted core | dc, d7bef8d |
 | Nine model DC codes after an endpoint fit | ≤ 3 LSB | 0.75 LSB | 1.00 LSB | 1.13 LSB | model | dc, d7bef8d |
 
-The record of `make linearity` (doc/linearity.md, 64 conversions a code after calibration) was made at 2581268, before the clamp across PreAmp1's outputs; it read DNL 0.28, 0.22 and 0.40 LSB and INL 0.51, 0.79 and 1.04 LSB at tt, ss_cold and ff_hot, and was not made again.
+The record of `make linearity` (doc/linearity.md, 64 conversions a code after calibration, at 4534359, the same circuit) read DNL 0.23, 0.27 and 0.37 LSB and INL 0.49, 0.76 and 1.03 LSB at tt, ss_cold and ff_hot, with no missing code and the same trims as the CI run.
 
 ## Model parameters
 
