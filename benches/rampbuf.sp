@@ -70,19 +70,19 @@ XCCF colf 0 cap_cmim w=18.26u l=18.26u
 * Copies of the buffer with their loops opened by a series source between
 * output and inverting input (Middlebrook voltage injection: the gate is a far
 * higher impedance than the output). T = -v(out)/v(fb). Each input comes
-* through its line's tree and string as seen from the tree output: 4.8 kohm
-* coarse; fine, 40 kohm of string to its 2 pF bypass, then 15 kohm of tree.
+* through its line's tree and string as seen from the tree output: 4 kohm
+* coarse; fine, 10 kohm of string to its 5.4 pF bypass, then 8.6 kohm of tree.
 * The copies run from their own supply, so vdda_ramp carries the generator alone.
 IPM pm_bias 0 10u
 RPM pm_bias 0 100meg
 VPM pm_src 0 1.0 $ mid-range
-XRPC pm_src pc_in 0 rppd w=0.5u l=9u
+XRPC pm_src pc_in 0 rppd w=0.5u l=7.6u
 XCPC pc_in 0 cparasitic c=30f
 XPC pc_in pc_fb pc_out pm_bias vdda_pm 0 ramp_buffer
 VIC pc_fb pc_out dc 0 ac 1
-XRPS pm_src pf_string 0 rppd w=0.5u l=77.6u
-XCPS pf_string 0 cap_cmim w=36.5u l=36.5u
-XRPF pf_string pf_in 0 rppd w=0.5u l=29.3u
+XRPS pm_src pf_string 0 rppd w=0.5u l=19.4u
+XCPS pf_string 0 cap_cmim w=60u l=60u
+XRPF pf_string pf_in 0 rppd w=0.5u l=16.7u
 XCPF pf_in 0 cparasitic c=30f
 XPF pf_in pf_fb pf_out pm_bias vdda_pm 0 fine_buffer
 VIF pf_fb pf_out dc 0 ac 1

@@ -3,24 +3,27 @@
 * BIAS
 * ibias draws 5 uA out of the diode, as in ramp_buffer
 XMPB ibias ibias vdda vdda sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP5 tail ibias vdda vdda sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ 20 uA
+XMP5 tail ibias vdda vdda sg13_hv_pmos w=32u l=1u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.72u $ 80 uA
 
 * INPUT PAIR
-* The fine line's noise reaches the decision through C_H in the fine phase, inside
-* the chain's 4 MHz band, so the pair is long for its flicker noise.
-XMP1 d1 inn tail tail sg13_hv_pmos w=48u l=0.9u ng=8 as=10.2p ad=8.16p ps=63.4u pd=50.72u
-XMP2 x inp tail tail sg13_hv_pmos w=48u l=0.9u ng=8 as=10.2p ad=8.16p ps=63.4u pd=50.72u
-XMN3 d1 d1 vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-XMN4 x d1 vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+* The fine line's noise is frozen on P2 with the coarse decision, over the
+* line's whole bandwidth, so the stage is sized for (1 + gm3/gm1) / Cc: a wide
+* pair near weak inversion, a long mirror in strong inversion (gm3/gm1 about
+* 0.25) and a large Cc for the same 18 MHz loop.
+XMP1 d1 inn tail tail sg13_hv_pmos w=256u l=0.45u ng=16 as=48.96p ad=43.52p ps=294.1u pd=261.4u
+XMP2 x inp tail tail sg13_hv_pmos w=256u l=0.45u ng=16 as=48.96p ad=43.52p ps=294.1u pd=261.4u
+XMN3 d1 d1 vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMN4 x d1 vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 
 * OUTPUT STAGE
-* The fine line moves 1 LSB a cycle, so about 16 MHz of loop bandwidth will do.
-XMN6 out x vss vss sg13_hv_nmos w=60u l=0.45u ng=5 as=12.24p ad=12.24p ps=74.04u pd=74.04u
-XMP7 out ibias vdda vdda sg13_hv_pmos w=20u l=1u ng=5 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ 50 uA
+* The fine line moves 1 LSB a cycle and jumps 15 taps into the fine phase, which
+* must settle within a cycle, so the loop stays near 18 MHz.
+XMN6 out x vss vss sg13_hv_nmos w=80u l=0.45u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
+XMP7 out ibias vdda vdda sg13_hv_pmos w=24u l=1u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u $ 60 uA
 
 * COMPENSATION
-XRZ x z vss rppd w=0.5u l=8u
-XCC z out cap_cmim w=28u l=28u $ 1.2 pF
+XRZ x z vss rppd w=0.5u l=3u
+XCC z out cap_cmim w=59u l=59u $ 5.2 pF
 XCPZ z vss cparasitic c=10f
 XCPX x vss cparasitic c=5f
 .ends fine_buffer

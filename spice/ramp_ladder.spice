@@ -2,131 +2,134 @@
 + f5 f4 f3 f2 f1 f0 f5b f4b f3b f2b f1b f0b t4 t3 t2 t1 t0 vc vf vss
 
 * COARSE STRING
-* 48 um2 units, 203 ohm: 1.6 kohm at mid-scale for the held line noise, 154 uA from vrt
-XRC1 vrt ct1 vss rppd w=8u l=6u
-XRC2 ct1 ct2 vss rppd w=8u l=6u
-XRC3 ct2 ct3 vss rppd w=8u l=6u
-XRC4 ct3 ct4 vss rppd w=8u l=6u
-XRC5 ct4 ct5 vss rppd w=8u l=6u
-XRC6 ct5 ct6 vss rppd w=8u l=6u
-XRC7 ct6 ct7 vss rppd w=8u l=6u
-XRC8 ct7 ct8 vss rppd w=8u l=6u
-XRC9 ct8 ct9 vss rppd w=8u l=6u
-XRC10 ct9 ct10 vss rppd w=8u l=6u
-XRC11 ct10 ct11 vss rppd w=8u l=6u
-XRC12 ct11 ct12 vss rppd w=8u l=6u
-XRC13 ct12 ct13 vss rppd w=8u l=6u
-XRC14 ct13 ct14 vss rppd w=8u l=6u
-XRC15 ct14 ct15 vss rppd w=8u l=6u
-XRC16 ct15 ct16 vss rppd w=8u l=6u
-XRC17 ct16 ct17 vss rppd w=8u l=6u
-XRC18 ct17 ct18 vss rppd w=8u l=6u
-XRC19 ct18 ct19 vss rppd w=8u l=6u
-XRC20 ct19 ct20 vss rppd w=8u l=6u
-XRC21 ct20 ct21 vss rppd w=8u l=6u
-XRC22 ct21 ct22 vss rppd w=8u l=6u
-XRC23 ct22 ct23 vss rppd w=8u l=6u
-XRC24 ct23 ct24 vss rppd w=8u l=6u
-XRC25 ct24 ct25 vss rppd w=8u l=6u
-XRC26 ct25 ct26 vss rppd w=8u l=6u
-XRC27 ct26 ct27 vss rppd w=8u l=6u
-XRC28 ct27 ct28 vss rppd w=8u l=6u
-XRC29 ct28 ct29 vss rppd w=8u l=6u
-XRC30 ct29 ct30 vss rppd w=8u l=6u
-XRC31 ct30 ct31 vss rppd w=8u l=6u
-XRC32 ct31 vrb vss rppd w=8u l=6u
+* 96 um2 units, 102 ohm: 0.8 kohm at mid-scale for the held line noise, 310 uA from vrt
+XRC1 vrt ct1 vss rppd w=16u l=6u
+XRC2 ct1 ct2 vss rppd w=16u l=6u
+XRC3 ct2 ct3 vss rppd w=16u l=6u
+XRC4 ct3 ct4 vss rppd w=16u l=6u
+XRC5 ct4 ct5 vss rppd w=16u l=6u
+XRC6 ct5 ct6 vss rppd w=16u l=6u
+XRC7 ct6 ct7 vss rppd w=16u l=6u
+XRC8 ct7 ct8 vss rppd w=16u l=6u
+XRC9 ct8 ct9 vss rppd w=16u l=6u
+XRC10 ct9 ct10 vss rppd w=16u l=6u
+XRC11 ct10 ct11 vss rppd w=16u l=6u
+XRC12 ct11 ct12 vss rppd w=16u l=6u
+XRC13 ct12 ct13 vss rppd w=16u l=6u
+XRC14 ct13 ct14 vss rppd w=16u l=6u
+XRC15 ct14 ct15 vss rppd w=16u l=6u
+XRC16 ct15 ct16 vss rppd w=16u l=6u
+XRC17 ct16 ct17 vss rppd w=16u l=6u
+XRC18 ct17 ct18 vss rppd w=16u l=6u
+XRC19 ct18 ct19 vss rppd w=16u l=6u
+XRC20 ct19 ct20 vss rppd w=16u l=6u
+XRC21 ct20 ct21 vss rppd w=16u l=6u
+XRC22 ct21 ct22 vss rppd w=16u l=6u
+XRC23 ct22 ct23 vss rppd w=16u l=6u
+XRC24 ct23 ct24 vss rppd w=16u l=6u
+XRC25 ct24 ct25 vss rppd w=16u l=6u
+XRC26 ct25 ct26 vss rppd w=16u l=6u
+XRC27 ct26 ct27 vss rppd w=16u l=6u
+XRC28 ct27 ct28 vss rppd w=16u l=6u
+XRC29 ct28 ct29 vss rppd w=16u l=6u
+XRC30 ct29 ct30 vss rppd w=16u l=6u
+XRC31 ct30 ct31 vss rppd w=16u l=6u
+XRC32 ct31 vrb vss rppd w=16u l=6u
 
 * FINE STRING
-* 63 units of 203 ohm; the string's total sets the step, from 1.05 LSB at ftrim = 0
-* to 1.29 LSB at ftrim = 31, and the window sits near vrt - 0.5 V
-XRFT vrt ft0 vss rppd w=1u l=337.95u
-XRF1 ft0 ft1 vss rppd w=8u l=6u
-XRF2 ft1 ft2 vss rppd w=8u l=6u
-XRF3 ft2 ft3 vss rppd w=8u l=6u
-XRF4 ft3 ft4 vss rppd w=8u l=6u
-XRF5 ft4 ft5 vss rppd w=8u l=6u
-XRF6 ft5 ft6 vss rppd w=8u l=6u
-XRF7 ft6 ft7 vss rppd w=8u l=6u
-XRF8 ft7 ft8 vss rppd w=8u l=6u
-XRF9 ft8 ft9 vss rppd w=8u l=6u
-XRF10 ft9 ft10 vss rppd w=8u l=6u
-XRF11 ft10 ft11 vss rppd w=8u l=6u
-XRF12 ft11 ft12 vss rppd w=8u l=6u
-XRF13 ft12 ft13 vss rppd w=8u l=6u
-XRF14 ft13 ft14 vss rppd w=8u l=6u
-XRF15 ft14 ft15 vss rppd w=8u l=6u
-XRF16 ft15 ft16 vss rppd w=8u l=6u
-XRF17 ft16 ft17 vss rppd w=8u l=6u
-XRF18 ft17 ft18 vss rppd w=8u l=6u
-XRF19 ft18 ft19 vss rppd w=8u l=6u
-XRF20 ft19 ft20 vss rppd w=8u l=6u
-XRF21 ft20 ft21 vss rppd w=8u l=6u
-XRF22 ft21 ft22 vss rppd w=8u l=6u
-XRF23 ft22 ft23 vss rppd w=8u l=6u
-XRF24 ft23 ft24 vss rppd w=8u l=6u
-XRF25 ft24 ft25 vss rppd w=8u l=6u
-XRF26 ft25 ft26 vss rppd w=8u l=6u
-XRF27 ft26 ft27 vss rppd w=8u l=6u
-XRF28 ft27 ft28 vss rppd w=8u l=6u
-XRF29 ft28 ft29 vss rppd w=8u l=6u
-XRF30 ft29 ft30 vss rppd w=8u l=6u
-XRF31 ft30 ft31 vss rppd w=8u l=6u
-XRF32 ft31 ft32 vss rppd w=8u l=6u
-XRF33 ft32 ft33 vss rppd w=8u l=6u
-XRF34 ft33 ft34 vss rppd w=8u l=6u
-XRF35 ft34 ft35 vss rppd w=8u l=6u
-XRF36 ft35 ft36 vss rppd w=8u l=6u
-XRF37 ft36 ft37 vss rppd w=8u l=6u
-XRF38 ft37 ft38 vss rppd w=8u l=6u
-XRF39 ft38 ft39 vss rppd w=8u l=6u
-XRF40 ft39 ft40 vss rppd w=8u l=6u
-XRF41 ft40 ft41 vss rppd w=8u l=6u
-XRF42 ft41 ft42 vss rppd w=8u l=6u
-XRF43 ft42 ft43 vss rppd w=8u l=6u
-XRF44 ft43 ft44 vss rppd w=8u l=6u
-XRF45 ft44 ft45 vss rppd w=8u l=6u
-XRF46 ft45 ft46 vss rppd w=8u l=6u
-XRF47 ft46 ft47 vss rppd w=8u l=6u
-XRF48 ft47 ft48 vss rppd w=8u l=6u
-XRF49 ft48 ft49 vss rppd w=8u l=6u
-XRF50 ft49 ft50 vss rppd w=8u l=6u
-XRF51 ft50 ft51 vss rppd w=8u l=6u
-XRF52 ft51 ft52 vss rppd w=8u l=6u
-XRF53 ft52 ft53 vss rppd w=8u l=6u
-XRF54 ft53 ft54 vss rppd w=8u l=6u
-XRF55 ft54 ft55 vss rppd w=8u l=6u
-XRF56 ft55 ft56 vss rppd w=8u l=6u
-XRF57 ft56 ft57 vss rppd w=8u l=6u
-XRF58 ft57 ft58 vss rppd w=8u l=6u
-XRF59 ft58 ft59 vss rppd w=8u l=6u
-XRF60 ft59 ft60 vss rppd w=8u l=6u
-XRF61 ft60 ft61 vss rppd w=8u l=6u
-XRF62 ft61 ft62 vss rppd w=8u l=6u
-XRF63 ft62 ft63 vss rppd w=8u l=6u
-XRFB ft63 tr5 vss rppd w=1u l=238.68u
+* 63 units of 51 ohm; the string's total sets the step, from 1.05 LSB at ftrim = 0
+* to 1.29 LSB at ftrim = 31, and the window sits near vrt - 0.5 V. Every resistor
+* of the divider is four times as wide as its length needs, so the fine line's
+* source noise is a quarter of the power, for 22 uA from vrt.
+XRFT vrt ft0 vss rppd w=4u l=337.95u
+XRF1 ft0 ft1 vss rppd w=32u l=6u
+XRF2 ft1 ft2 vss rppd w=32u l=6u
+XRF3 ft2 ft3 vss rppd w=32u l=6u
+XRF4 ft3 ft4 vss rppd w=32u l=6u
+XRF5 ft4 ft5 vss rppd w=32u l=6u
+XRF6 ft5 ft6 vss rppd w=32u l=6u
+XRF7 ft6 ft7 vss rppd w=32u l=6u
+XRF8 ft7 ft8 vss rppd w=32u l=6u
+XRF9 ft8 ft9 vss rppd w=32u l=6u
+XRF10 ft9 ft10 vss rppd w=32u l=6u
+XRF11 ft10 ft11 vss rppd w=32u l=6u
+XRF12 ft11 ft12 vss rppd w=32u l=6u
+XRF13 ft12 ft13 vss rppd w=32u l=6u
+XRF14 ft13 ft14 vss rppd w=32u l=6u
+XRF15 ft14 ft15 vss rppd w=32u l=6u
+XRF16 ft15 ft16 vss rppd w=32u l=6u
+XRF17 ft16 ft17 vss rppd w=32u l=6u
+XRF18 ft17 ft18 vss rppd w=32u l=6u
+XRF19 ft18 ft19 vss rppd w=32u l=6u
+XRF20 ft19 ft20 vss rppd w=32u l=6u
+XRF21 ft20 ft21 vss rppd w=32u l=6u
+XRF22 ft21 ft22 vss rppd w=32u l=6u
+XRF23 ft22 ft23 vss rppd w=32u l=6u
+XRF24 ft23 ft24 vss rppd w=32u l=6u
+XRF25 ft24 ft25 vss rppd w=32u l=6u
+XRF26 ft25 ft26 vss rppd w=32u l=6u
+XRF27 ft26 ft27 vss rppd w=32u l=6u
+XRF28 ft27 ft28 vss rppd w=32u l=6u
+XRF29 ft28 ft29 vss rppd w=32u l=6u
+XRF30 ft29 ft30 vss rppd w=32u l=6u
+XRF31 ft30 ft31 vss rppd w=32u l=6u
+XRF32 ft31 ft32 vss rppd w=32u l=6u
+XRF33 ft32 ft33 vss rppd w=32u l=6u
+XRF34 ft33 ft34 vss rppd w=32u l=6u
+XRF35 ft34 ft35 vss rppd w=32u l=6u
+XRF36 ft35 ft36 vss rppd w=32u l=6u
+XRF37 ft36 ft37 vss rppd w=32u l=6u
+XRF38 ft37 ft38 vss rppd w=32u l=6u
+XRF39 ft38 ft39 vss rppd w=32u l=6u
+XRF40 ft39 ft40 vss rppd w=32u l=6u
+XRF41 ft40 ft41 vss rppd w=32u l=6u
+XRF42 ft41 ft42 vss rppd w=32u l=6u
+XRF43 ft42 ft43 vss rppd w=32u l=6u
+XRF44 ft43 ft44 vss rppd w=32u l=6u
+XRF45 ft44 ft45 vss rppd w=32u l=6u
+XRF46 ft45 ft46 vss rppd w=32u l=6u
+XRF47 ft46 ft47 vss rppd w=32u l=6u
+XRF48 ft47 ft48 vss rppd w=32u l=6u
+XRF49 ft48 ft49 vss rppd w=32u l=6u
+XRF50 ft49 ft50 vss rppd w=32u l=6u
+XRF51 ft50 ft51 vss rppd w=32u l=6u
+XRF52 ft51 ft52 vss rppd w=32u l=6u
+XRF53 ft52 ft53 vss rppd w=32u l=6u
+XRF54 ft53 ft54 vss rppd w=32u l=6u
+XRF55 ft54 ft55 vss rppd w=32u l=6u
+XRF56 ft55 ft56 vss rppd w=32u l=6u
+XRF57 ft56 ft57 vss rppd w=32u l=6u
+XRF58 ft57 ft58 vss rppd w=32u l=6u
+XRF59 ft58 ft59 vss rppd w=32u l=6u
+XRF60 ft59 ft60 vss rppd w=32u l=6u
+XRF61 ft60 ft61 vss rppd w=32u l=6u
+XRF62 ft61 ft62 vss rppd w=32u l=6u
+XRF63 ft62 ft63 vss rppd w=32u l=6u
+XRFB ft63 tr5 vss rppd w=4u l=238.68u
 
-* Tree switching kicks charge into the string, whose 40 kohm common mode
+* Tree switching kicks charge into the string, whose 10 kohm common mode
 * would take tens of ns to recover. The ends are bypassed to vrt and vrb to
-* keep a 1 LSB step clean at mid-step.
-XCDT ft0 vrt cap_cmim w=36.5u l=36.5u $ 2 pF
-XCDB ft63 vrb cap_cmim w=36.5u l=36.5u
+* keep a 1 LSB step clean at mid-step, and their size sets the kT/C that the
+* string leaves on the fine line below 1 MHz.
+XCDT ft0 vrt cap_cmim w=60u l=60u $ 5.4 pF
+XCDB ft63 vrb cap_cmim w=60u l=60u
 XCPDT ft0 vss cparasitic c=10f
 XCPDB ft63 vss cparasitic c=10f
 
 * FINE RANGE TRIM
-* Binary segments of 1191 ohm a code, each shorted by a 20 um switch of about 85 ohm
+* Binary segments of 298 ohm a code, each shorted by an 80 um switch of about 21 ohm
 * and made longer by that switch's on-resistance. Wide switches keep their spread
 * over corners below 6 % of a code at the carry into the top bit.
-XRT4 tr5 tr4 vss rppd w=1u l=74.22u
-XMT4 tr5 t4 tr4 vss sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-XRT3 tr4 tr3 vss rppd w=1u l=37.14u
-XMT3 tr4 t3 tr3 vss sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-XRT2 tr3 tr2 vss rppd w=1u l=18.59u
-XMT2 tr3 t2 tr2 vss sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-XRT1 tr2 tr1 vss rppd w=1u l=9.32u
-XMT1 tr2 t1 tr1 vss sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-XRT0 tr1 vrb vss rppd w=1u l=4.67u
-XMT0 tr1 t0 vrb vss sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+XRT4 tr5 tr4 vss rppd w=4u l=74.22u
+XMT4 tr5 t4 tr4 vss sg13_hv_nmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.7u pd=160.7u
+XRT3 tr4 tr3 vss rppd w=4u l=37.14u
+XMT3 tr4 t3 tr3 vss sg13_hv_nmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.7u pd=160.7u
+XRT2 tr3 tr2 vss rppd w=4u l=18.59u
+XMT2 tr3 t2 tr2 vss sg13_hv_nmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.7u pd=160.7u
+XRT1 tr2 tr1 vss rppd w=4u l=9.32u
+XMT1 tr2 t1 tr1 vss sg13_hv_nmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.7u pd=160.7u
+XRT0 tr1 vrb vss rppd w=4u l=4.67u
+XMT0 tr1 t0 vrb vss sg13_hv_nmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.7u pd=160.7u
 
 * GATE LINES
 XCPC5 c5 vss cparasitic c=20f
@@ -234,7 +237,8 @@ XMSC4_0 cn4_0 c4b vc vss sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u 
 XMSC4_1 cn4_1 c4 vc vss sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * FINE TREE
-* leaves at 1 um against kicks into the fine string, upper levels wider for noise
+* Leaves stay at 1 um: at 2 um their kicks into the fine string left the line
+* 0.25 LSB off 50 ns after a step. The upper levels are wide for noise.
 * bit 0
 XMSF0_0 ft0 f0b fn1_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSF0_1 ft1 f0 fn1_0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -301,70 +305,70 @@ XMSF0_61 ft41 f0 fn1_30 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u
 XMSF0_62 ft43 f0b fn1_31 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSF0_63 ft42 f0 fn1_31 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * bit 1
-XMSF1_0 fn1_0 f1b fn2_0 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_1 fn1_1 f1 fn2_0 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_2 fn1_2 f1b fn2_1 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_3 fn1_3 f1 fn2_1 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_4 fn1_4 f1b fn2_2 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_5 fn1_5 f1 fn2_2 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_6 fn1_6 f1b fn2_3 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_7 fn1_7 f1 fn2_3 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_8 fn1_8 f1b fn2_4 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_9 fn1_9 f1 fn2_4 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_10 fn1_10 f1b fn2_5 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_11 fn1_11 f1 fn2_5 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_12 fn1_12 f1b fn2_6 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_13 fn1_13 f1 fn2_6 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_14 fn1_14 f1b fn2_7 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_15 fn1_15 f1 fn2_7 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_16 fn1_16 f1b fn2_8 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_17 fn1_17 f1 fn2_8 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_18 fn1_18 f1b fn2_9 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_19 fn1_19 f1 fn2_9 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_20 fn1_20 f1b fn2_10 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_21 fn1_21 f1 fn2_10 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_22 fn1_22 f1b fn2_11 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_23 fn1_23 f1 fn2_11 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_24 fn1_24 f1b fn2_12 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_25 fn1_25 f1 fn2_12 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_26 fn1_26 f1b fn2_13 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_27 fn1_27 f1 fn2_13 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_28 fn1_28 f1b fn2_14 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_29 fn1_29 f1 fn2_14 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_30 fn1_30 f1b fn2_15 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSF1_31 fn1_31 f1 fn2_15 vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSF1_0 fn1_0 f1b fn2_0 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_1 fn1_1 f1 fn2_0 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_2 fn1_2 f1b fn2_1 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_3 fn1_3 f1 fn2_1 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_4 fn1_4 f1b fn2_2 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_5 fn1_5 f1 fn2_2 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_6 fn1_6 f1b fn2_3 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_7 fn1_7 f1 fn2_3 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_8 fn1_8 f1b fn2_4 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_9 fn1_9 f1 fn2_4 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_10 fn1_10 f1b fn2_5 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_11 fn1_11 f1 fn2_5 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_12 fn1_12 f1b fn2_6 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_13 fn1_13 f1 fn2_6 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_14 fn1_14 f1b fn2_7 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_15 fn1_15 f1 fn2_7 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_16 fn1_16 f1b fn2_8 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_17 fn1_17 f1 fn2_8 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_18 fn1_18 f1b fn2_9 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_19 fn1_19 f1 fn2_9 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_20 fn1_20 f1b fn2_10 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_21 fn1_21 f1 fn2_10 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_22 fn1_22 f1b fn2_11 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_23 fn1_23 f1 fn2_11 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_24 fn1_24 f1b fn2_12 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_25 fn1_25 f1 fn2_12 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_26 fn1_26 f1b fn2_13 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_27 fn1_27 f1 fn2_13 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_28 fn1_28 f1b fn2_14 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_29 fn1_29 f1 fn2_14 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_30 fn1_30 f1b fn2_15 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF1_31 fn1_31 f1 fn2_15 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * bit 2
-XMSF2_0 fn2_0 f2b fn3_0 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF2_1 fn2_1 f2 fn3_0 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF2_2 fn2_2 f2b fn3_1 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF2_3 fn2_3 f2 fn3_1 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF2_4 fn2_4 f2b fn3_2 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF2_5 fn2_5 f2 fn3_2 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF2_6 fn2_6 f2b fn3_3 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF2_7 fn2_7 f2 fn3_3 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF2_8 fn2_8 f2b fn3_4 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF2_9 fn2_9 f2 fn3_4 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF2_10 fn2_10 f2b fn3_5 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF2_11 fn2_11 f2 fn3_5 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF2_12 fn2_12 f2b fn3_6 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF2_13 fn2_13 f2 fn3_6 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF2_14 fn2_14 f2b fn3_7 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF2_15 fn2_15 f2 fn3_7 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF2_0 fn2_0 f2b fn3_0 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF2_1 fn2_1 f2 fn3_0 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF2_2 fn2_2 f2b fn3_1 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF2_3 fn2_3 f2 fn3_1 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF2_4 fn2_4 f2b fn3_2 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF2_5 fn2_5 f2 fn3_2 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF2_6 fn2_6 f2b fn3_3 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF2_7 fn2_7 f2 fn3_3 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF2_8 fn2_8 f2b fn3_4 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF2_9 fn2_9 f2 fn3_4 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF2_10 fn2_10 f2b fn3_5 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF2_11 fn2_11 f2 fn3_5 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF2_12 fn2_12 f2b fn3_6 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF2_13 fn2_13 f2 fn3_6 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF2_14 fn2_14 f2b fn3_7 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF2_15 fn2_15 f2 fn3_7 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * bit 3
-XMSF3_0 fn3_0 f3b fn4_0 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF3_1 fn3_1 f3 fn4_0 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF3_2 fn3_2 f3b fn4_1 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF3_3 fn3_3 f3 fn4_1 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF3_4 fn3_4 f3b fn4_2 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF3_5 fn3_5 f3 fn4_2 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF3_6 fn3_6 f3b fn4_3 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSF3_7 fn3_7 f3 fn4_3 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSF3_0 fn3_0 f3b fn4_0 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF3_1 fn3_1 f3 fn4_0 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF3_2 fn3_2 f3b fn4_1 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF3_3 fn3_3 f3 fn4_1 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF3_4 fn3_4 f3b fn4_2 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF3_5 fn3_5 f3 fn4_2 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF3_6 fn3_6 f3b fn4_3 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF3_7 fn3_7 f3 fn4_3 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * bit 4
-XMSF4_0 fn4_0 f4b fn5_0 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMSF4_1 fn4_1 f4 fn5_0 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMSF4_2 fn4_2 f4b fn5_1 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMSF4_3 fn4_3 f4 fn5_1 vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF4_0 fn4_0 f4b fn5_0 vss sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMSF4_1 fn4_1 f4 fn5_0 vss sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMSF4_2 fn4_2 f4b fn5_1 vss sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMSF4_3 fn4_3 f4 fn5_1 vss sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * bit 5
-XMSF5_0 fn5_0 f5b vf vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMSF5_1 fn5_1 f5 vf vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSF5_0 fn5_0 f5b vf vss sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMSF5_1 fn5_1 f5 vf vss sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 .ends ramp_ladder
