@@ -27,12 +27,12 @@ module thoramp_model (
   // PARAMETERS
   // Design values, with 30 fF on P1 and 50 fF on P2 besides C_S (0.45 pF) and
   // C_H (0.5 pF); a +params file overrides any of them at time 0.
+  localparam real C_S = 0.45e-12;
+  localparam real C_H = 0.5e-12;
+  localparam real DESIGN_TEMPERATURE = 300.15;
   real vcm1 = 1.3;
   real alpha = 0.45 / (0.45 + 0.03);     // P1 follows P2 through C_S
   real beta = 0.5 / (0.5 + 0.45 * 0.03 / 0.48 + 0.05);  // P2 follows P3 through C_H
-  real c_p1 = 0.48e-12;                  // total capacitance of P1, for kT/C
-  real c_p2 = 0.58e-12;                  // total capacitance of P2 with P3 held
-  real temperature = 300.15;
   // Thresholds at P2 against the ideal one, V; positive trips early in the
   // coarse phase and returns late in the fine phase.
   real offset_coarse = 0.0;
@@ -50,6 +50,24 @@ module thoramp_model (
   real table_x [0:2][0:MAX_POINTS-1];
   real table_y [0:2][0:MAX_POINTS-1];
 
+  // NOISE TERMS
+  // uV rms referred to P2, named as the noise bench prints them. Design values
+  // draw the kT/C of C_S and C_H alone.
+  localparam int NOISE_RECORDS = 12;
+  real ktc_cs_uv = 0.0;                  // C_S, both S_R openings together
+  real ktc_p2_uv = 0.0;                  // P2 as S_C opens
+  real autozero_uv = 0.0;                // C_D as S_A opens
+  real chain_uv = 0.0;                   // each fine sample
+  real low_band_uv = 0.0;                // once a conversion
+  real vcm1_uv = 0.0;                    // both S_R openings, S_A and the fine phase
+  real held_line_uv = 0.0;               // coarse line as S_C opens
+  real frozen_fine_uv = 0.0;             // fine line as S_C opens
+  real autozero_line_uv = 0.0;           // both lines as S_A opens
+  real fine_line_uv = 0.0;               // each fine sample
+  real input_noise_uv = 0.0;             // the bench's total
+  real fine_correlation = 0.0;           // chain samples 50 ns apart
+  int  noise_records = 0;
+
   int  seed = 1;
   bit  noise = 1'b1;
 
@@ -65,7 +83,16 @@ module thoramp_model (
     return 1.0 + (48 - t) * step;
   endfunction
 
+  function automatic real terms_total();
+    return $sqrt(ktc_cs_uv ** 2 + ktc_p2_uv ** 2 + autozero_uv ** 2 + chain_uv ** 2 + low_band_uv ** 2
+                 + vcm1_uv ** 2 + held_line_uv ** 2 + frozen_fine_uv ** 2 + autozero_line_uv ** 2
+                 + fine_line_uv ** 2);
+  endfunction
+
   initial begin
+    ktc_cs_uv = 1e6 * $sqrt(2.0 * BOLTZMANN * DESIGN_TEMPERATURE / (alpha * C_S));
+    ktc_p2_uv = 1e6 * $sqrt(BOLTZMANN * DESIGN_TEMPERATURE * beta / C_H);
+    input_noise_uv = terms_total();
     for (int k = 0; k <= 32; k++)
       coarse_tap[k] = design_coarse_tap(k);
     for (int code = 0; code < 32; code++)
@@ -81,31 +108,49 @@ module thoramp_model (
 
   // PARAMETER FILE
   // One record a line: a name and its numbers, '#' starts a comment.
-  //   alpha A | beta B | vcm1 V | c_p1 F | c_p2 F | temperature K
+  //   alpha A | beta B | vcm1 V
   //   offset_coarse V | offset_fine V | coarse_settle S | sh_early_shift V
   //   coarse_tap K V | fine_tap FTRIM T V
   //   hold LEVEL SHIFT | trip OVERDRIVE NS | return OVERDRIVE NS
+  //   the noise terms (uV), input_noise_uv (uV) and fine_correlation, all or none
   // hold, trip and return are tables in rising order; the first record of a
   // table replaces its design values.
   string params_file;
 
+  function automatic bit is_noise_record(input string name);
+    return name == "ktc_cs_uv" || name == "ktc_p2_uv" || name == "autozero_uv" || name == "chain_uv"
+        || name == "low_band_uv" || name == "vcm1_uv" || name == "held_line_uv"
+        || name == "frozen_fine_uv" || name == "autozero_line_uv" || name == "fine_line_uv"
+        || name == "input_noise_uv" || name == "fine_correlation";
+  endfunction
+
   function automatic bit is_scalar(input string name);
-    return name == "alpha" || name == "beta" || name == "vcm1" || name == "c_p1" || name == "c_p2"
-        || name == "temperature" || name == "offset_coarse" || name == "offset_fine"
-        || name == "coarse_settle" || name == "sh_early_shift";
+    return name == "alpha" || name == "beta" || name == "vcm1" || name == "offset_coarse"
+        || name == "offset_fine" || name == "coarse_settle" || name == "sh_early_shift"
+        || is_noise_record(name);
   endfunction
 
   task automatic set_scalar(input string name, input real value);
+    if (is_noise_record(name)) noise_records++;
     if (name == "alpha") alpha = value;
     else if (name == "beta") beta = value;
     else if (name == "vcm1") vcm1 = value;
-    else if (name == "c_p1") c_p1 = value;
-    else if (name == "c_p2") c_p2 = value;
-    else if (name == "temperature") temperature = value;
     else if (name == "offset_coarse") offset_coarse = value;
     else if (name == "offset_fine") offset_fine = value;
     else if (name == "coarse_settle") coarse_settle = value;
-    else sh_early_shift = value;
+    else if (name == "sh_early_shift") sh_early_shift = value;
+    else if (name == "ktc_cs_uv") ktc_cs_uv = value;
+    else if (name == "ktc_p2_uv") ktc_p2_uv = value;
+    else if (name == "autozero_uv") autozero_uv = value;
+    else if (name == "chain_uv") chain_uv = value;
+    else if (name == "low_band_uv") low_band_uv = value;
+    else if (name == "vcm1_uv") vcm1_uv = value;
+    else if (name == "held_line_uv") held_line_uv = value;
+    else if (name == "frozen_fine_uv") frozen_fine_uv = value;
+    else if (name == "autozero_line_uv") autozero_line_uv = value;
+    else if (name == "fine_line_uv") fine_line_uv = value;
+    else if (name == "input_noise_uv") input_noise_uv = value;
+    else fine_correlation = value;
   endtask
 
   // Icarus compares strings in a case statement wrongly, so records are told
@@ -175,8 +220,19 @@ module thoramp_model (
              file_name, coarse_count, fine_count);
     if (points[HOLD] < 1 || points[TRIP] < 2 || points[RETURN] < 2)
       $fatal(1, "thoramp_model: %s: the hold table needs a point, trip and return two", file_name);
-    if (alpha <= 0.0 || beta <= 0.0 || c_p1 <= 0.0 || c_p2 <= 0.0)
-      $fatal(1, "thoramp_model: %s: alpha, beta and the capacitances must be positive", file_name);
+    if (alpha <= 0.0 || beta <= 0.0)
+      $fatal(1, "thoramp_model: %s: alpha and beta must be positive", file_name);
+
+    // a file without noise records serves conversions with the noise off
+    if (noise_records != 0 && noise_records != NOISE_RECORDS)
+      $fatal(1, "thoramp_model: %s: %0d noise records, %0d expected", file_name, noise_records,
+             NOISE_RECORDS);
+    if (noise_records != 0 && (input_noise_uv - terms_total() > 0.002 * input_noise_uv
+                               || terms_total() - input_noise_uv > 0.002 * input_noise_uv))
+      $fatal(1, "thoramp_model: %s: input_noise_uv %f is not the terms' root-sum-square %f",
+             file_name, input_noise_uv, terms_total());
+    if (fine_correlation <= -1.0 || fine_correlation >= 1.0)
+      $fatal(1, "thoramp_model: %s: fine_correlation must lie within -1 and 1", file_name);
   endtask
 
   initial begin
@@ -188,6 +244,8 @@ module thoramp_model (
       seed = 1;
     if ($value$plusargs("noise=%d", noise_value))
       noise = noise_value != 0;
+    if (noise && params_file.len() != 0 && noise_records == 0)
+      $fatal(1, "thoramp_model: %s has no noise terms; convert with +noise=0", params_file);
   end
 
   // TABLE LOOK-UP
@@ -235,8 +293,9 @@ module thoramp_model (
     return noise ? $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
   endfunction
 
-  function automatic real ktc(input real capacitance);
-    return $sqrt(BOLTZMANN * temperature / capacitance);
+  // one sample of a term of sigma_uv at P2, in volts
+  function automatic real draw(input real sigma_uv);
+    return 1e-6 * sigma_uv * normal();
   endfunction
 
   // SEQUENCER
@@ -266,24 +325,26 @@ module thoramp_model (
   real p1_zero = 1.3;                    // P1 at which the chain sits at its stored zero
   logic s_s_was = 1'b0, s_r_was = 1'b0, s_c_was = 1'b0, s_h_was = 1'b0, s_a_was = 1'b0;
   real s_c_opened_at = -1.0;
+  real low_band = 0.0;                   // stages after C_D, this conversion, V at P2
 
   task automatic update_nodes();
     real p2_new, p3_new;
     p3_new = s_h ? vrf : p3;
 
     // S_C opening: the line as it stands at the decision, then the shift that
-    // S_C's charge and the line's later travel to tap 32 leave on P2, and kT/C.
-    // A move of P3 in the same instant comes after the hold, because the switch
-    // is far faster than the fine line, and reaches P2 through beta. At the end
-    // of the reset sample S_A opens in the same instant and P2 is loaded again
-    // before it counts, so nothing is added there.
+    // S_C's charge and the line's later travel to tap 32 leave on P2, and what
+    // the opening freezes: P2's kT/C, the coarse line and the fine line behind
+    // C_H. A move of P3 in the same instant comes after the hold, because the
+    // switch is far faster than the fine line, and reaches P2 through beta. At
+    // the end of the reset sample S_A opens in the same instant and P2 is loaded
+    // again before it counts, so nothing is added there.
     if (s_s)
       p2_new = pix;
     else if (s_c)
       p2_new = vrc;
     else if (s_c_was && !s_a_was) begin
       p2_new = vrc + (vrc_previous - vrc) * coarse_settle + interpolate(HOLD, vrc)
-               + ktc(c_p2) * normal() + beta * (p3_new - p3);
+               + draw(ktc_p2_uv) + draw(held_line_uv) + draw(frozen_fine_uv) + beta * (p3_new - p3);
       s_c_opened_at = $realtime;
     end else
       p2_new = p2 + beta * (p3_new - p3);
@@ -292,15 +353,24 @@ module thoramp_model (
     if (s_h_was && !s_h && s_c_opened_at == $realtime)
       p2_new = p2_new + sh_early_shift;
 
+    // S_R opening: half of C_S's kT/C variance and a quarter of vcm1's, each time
     if (s_r)
       p1 = vcm1;
     else if (s_r_was)
-      p1 = vcm1 + ktc(c_p1) * normal() + alpha * (p2_new - p2);
+      p1 = vcm1 + alpha * (draw(ktc_cs_uv / $sqrt(2.0)) + draw(vcm1_uv / 2.0) + p2_new - p2);
     else
       p1 = p1 + alpha * (p2_new - p2);
 
+    // S_A opening: C_D's charge, both lines and a quarter of vcm1's variance go
+    // into the stored zero
     if (s_a)
       p1_zero = p1;
+    else if (s_a_was)
+      p1_zero = p1_zero + alpha * (draw(autozero_uv) + draw(autozero_line_uv) + draw(vcm1_uv / 2.0));
+
+    // S_A closing starts a conversion, whose low band stays as one offset
+    if (s_a && !s_a_was)
+      low_band = draw(low_band_uv);
 
     p2 = p2_new;
     p3 = p3_new;
@@ -309,6 +379,30 @@ module thoramp_model (
     s_c_was = s_c;
     s_h_was = s_h;
     s_a_was = s_a;
+  endtask
+
+  // FINE SAMPLES
+  // The chain and the fine line take a new sample on each fine step, correlated
+  // with the one before by fine_correlation, so each keeps its variance. vcm1's
+  // share is drawn once as the fine phase starts, because the pin's noise rolls
+  // off at 1 MHz.
+  real chain_sample = 0.0, fine_line_sample = 0.0, vcm1_fine = 0.0;   // V at P2
+  logic s_bw_was = 1'b0;
+  logic [5:0] fg_was = '0;
+
+  task automatic update_fine_noise();
+    real fresh;
+    fresh = $sqrt(1.0 - fine_correlation ** 2);
+    if (s_bw && !s_bw_was) begin
+      chain_sample = draw(chain_uv);
+      fine_line_sample = draw(fine_line_uv);
+      vcm1_fine = draw(vcm1_uv / 2.0);
+    end else if (s_bw && fg != fg_was) begin
+      chain_sample = fine_correlation * chain_sample + fresh * draw(chain_uv);
+      fine_line_sample = fine_correlation * fine_line_sample + fresh * draw(fine_line_uv);
+    end
+    s_bw_was = s_bw;
+    fg_was = fg;
   endtask
 
   // COMPARATOR
@@ -321,7 +415,8 @@ module thoramp_model (
   task automatic update_comparator();
     real input_level, overdrive, at;
     logic target;
-    input_level = (p1 - p1_zero) / alpha - (s_bw ? offset_fine : offset_coarse);
+    input_level = (p1 - p1_zero) / alpha - (s_bw ? offset_fine : offset_coarse) + low_band
+                  + (s_bw ? chain_sample + fine_line_sample + vcm1_fine : 0.0);
     target = input_level < 0.0;
     overdrive = input_level < 0.0 ? -input_level : input_level;
     if (target == comp) begin
@@ -368,6 +463,7 @@ module thoramp_model (
       end
       vrf = fine_tap[ftrim][binary(fg)];
       update_nodes();
+      update_fine_noise();
       update_comparator();
     end
   end

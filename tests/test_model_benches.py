@@ -32,3 +32,31 @@ def test_deck_header_needs_the_cells(tmp_path):
         deck_header(tmp_path)
     with pytest.raises(MeasurementError):
         deck_header(tmp_path / "missing")
+
+
+def quantizer(sigma_lsb, seed=3):
+    import numpy as np
+
+    generator = np.random.default_rng(seed)
+    edges = np.arange(1025) + generator.uniform(-0.3, 0.3, 1025)
+
+    def convert(inputs_lsb, ftrim, sh_delay):
+        noisy = np.asarray(inputs_lsb) + sigma_lsb * generator.standard_normal(len(inputs_lsb))
+        return np.searchsorted(edges, noisy, side="right") - 1
+    return convert
+
+
+def test_model_noise_against_the_bench():
+    from thoramp_meas.model_linearity import model_noise
+
+    lsb_uv = 1e6 / 1024
+    figures = model_noise(quantizer(300.0 / lsb_uv), 15, 0, bench_uv=300.0)
+    assert figures["model_sigma_uv"] == pytest.approx(300.0, rel=0.08)
+    assert figures["noise_ratio"] == pytest.approx(figures["model_sigma_uv"] / 300.0)
+    assert figures["noise_transitions"] >= 10
+    # twice the bench's noise reads a ratio near 2
+    assert model_noise(quantizer(600.0 / lsb_uv), 15, 0, bench_uv=300.0)["noise_ratio"] == pytest.approx(2.0, rel=0.1)
+    with pytest.raises(MeasurementError):
+        model_noise(quantizer(300.0 / lsb_uv), 15, 0, bench_uv=0.0)
+    with pytest.raises(MeasurementError):
+        model_noise(quantizer(0.0), 15, 0, bench_uv=300.0)

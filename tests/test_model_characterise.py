@@ -128,3 +128,85 @@ def test_check_delay_at_and_trim():
     values = {"beta": 0.867, "fine_tap": [[1.0 - t * step for t in range(64)] for step in steps]}
     # 1 / 0.867 = 1.1534 LSB lies nearest code 13 (1.1501) against 14 (1.1578)
     assert fine_trim(values) == 13
+
+
+CELLS = {"column_core", "ramp_ladder", "ramp_buffer", "fine_buffer", "level_shift"}
+
+
+def test_flattened_leaves_the_netlist_cells_out(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "spice" / "column_core.spice").write_text(
+        ".include preamp1.spice\n.subckt column_core a b\n.ends column_core\n")
+    (tmp_path / "spice" / "ramp_ladder.spice").write_text(".subckt ramp_ladder a b\n.ends\n")
+    (tmp_path / "spice" / "ramp_gen.spice").write_text(
+        ".include ramp_ladder.spice\n.subckt ramp_gen a b\nXLAD a b ramp_ladder\n.ends ramp_gen\n")
+    (tmp_path / "benches" / "common.spice").write_text("VDD vdd 0 {vdd}\n")
+    (tmp_path / "benches" / "fixture.spice").write_text(".include common.spice\nRPIX pix_src pix 10k\n")
+    deck = tmp_path / "benches" / "deck.sp"
+    deck.write_text("Title\n.include ../spice/column_core.spice\n.include ../spice/ramp_gen.spice\n"
+                    ".include fixture.spice\n.end\n")
+    lines = ch.flattened(deck, CELLS)
+    assert lines == ["Title", ".subckt ramp_gen a b", "XLAD a b ramp_ladder", ".ends ramp_gen",
+                     "VDD vdd 0 {vdd}", "RPIX pix_src pix 10k", ".end"]
+    deck.write_text("Title\n.include none.spice\n")
+    with pytest.raises(ch.SimulationError):
+        ch.flattened(deck, CELLS)
+
+
+def test_probes_follow_a_flat_extraction():
+    flat = ch.subcircuits(".subckt column_core pix vrc\nX1 xout_x vbn vss vss sg13_lv_nmos w=1u\n"
+                          ".ends column_core\n")
+    hierarchical = ch.subcircuits(".subckt column_core pix vrc\nXOUT a b x cmp_out\n.ends column_core\n")
+    deck = "XDUT pix vrc\n+ column_core\nXOTHER a b other\nlet g = v(xdut.xout.x) / v(xdut.p2)\nprint v(xother.y.z)\n"
+    assert "v(xdut.xout_x) / v(xdut.p2)" in ch.probes(deck, flat)
+    assert "v(xother.y.z)" in ch.probes(deck, flat)
+    assert "v(xdut.xout.x)" in ch.probes(deck, hierarchical)
+
+
+def test_noise_bench_deck_flattens_on_the_cells():
+    lines = ch.flattened(ch.NOISE_DECK, CELLS)
+    text = "\n".join(lines).lower()
+    assert not any(line.lower().lstrip().startswith(".include") for line in lines)
+    assert ".subckt ramp_gen" in text
+    assert ".subckt ramp_ladder" not in text and ".subckt column_core" not in text
+    assert "print chain_uv" in text and "input_noise_uv" in text
+
+
+class PrintingRunner:
+    def __init__(self, output):
+        self.output = output
+
+    def run(self, deck, name, replace=None, header=None):
+        return self.output
+
+
+def noise_output(**changes):
+    values = {"ktc_cs_uv": 152.9, "ktc_p2_uv": 92.3, "autozero_uv": 165.6, "chain_uv": 113.0,
+              "low_band_uv": 26.2, "vcm1_uv": 11.2, "held_line_uv": 125.3, "frozen_fine_uv": 131.9,
+              "autozero_line_uv": 45.1, "fine_line_uv": 65.4, "rppd_ktc_ratio": 0.998, "switch_ktc_ratio": 1.002}
+    values["input_noise_uv"] = sum(values[name] ** 2 for name in ch.params_format.NOISE_TERMS) ** 0.5
+    values.update(changes)
+    return "".join(f"{name} = {value:.10e}\n" for name, value in values.items() if value is not None)
+
+
+def test_noise_terms_read_every_term_and_check_the_kit():
+    values = ch.noise_terms(PrintingRunner(noise_output()))
+    assert values["autozero_uv"] == pytest.approx(165.6)
+    assert values["input_noise_uv"] == pytest.approx(335.1, abs=0.1)
+    assert set(values) == set(ch.params_format.NOISE_TERMS) | {"input_noise_uv"}
+    for changes in [{"chain_uv": None}, {"switch_ktc_ratio": 0.7}, {"rppd_ktc_ratio": 1.2}]:
+        with pytest.raises(MeasurementError):
+            ch.noise_terms(PrintingRunner(noise_output(**changes)))
+
+
+def test_ktc_agreement_from_core_totals():
+    # c_p1 = C_S / alpha and c_p2 = C_H / beta give the bench's own kT/C terms
+    kt = ch.BOLTZMANN * 300.15
+    alpha, beta, c_s, c_h = 0.936, 0.867, 450e-15, 500e-15
+    core = {"alpha": alpha, "c_p1": c_s / alpha, "c_p2": c_h / beta}
+    bench = {"ktc_cs_uv": (2 * kt / (alpha * c_s)) ** 0.5 * 1e6, "ktc_p2_uv": (kt * beta / c_h) ** 0.5 * 1e6}
+    agreement = ch.ktc_agreement(core, bench, 27.0)
+    for name in bench:
+        assert agreement[name][0] == pytest.approx(bench[name], rel=1e-9)
+        assert agreement[name][1] == bench[name]

@@ -73,7 +73,7 @@ def test_format_inputs():
 def ideal_params(**changes):
     beta = 0.867
     values = {
-        "alpha": 0.936, "beta": beta, "c_p1": 4.8e-13, "c_p2": 5.8e-13, "temperature": 300.15,
+        "alpha": 0.936, "beta": beta,
         "offset_coarse": 0.0, "offset_fine": 0.0, "coarse_settle": 0.0, "sh_early_shift": 0.0,
         "coarse_tap": [1.5 - k / 32 for k in range(33)],
         "fine_tap": [[1.0 + (48 - t) * LSB / beta for t in range(64)] for _ in range(32)],
@@ -98,3 +98,59 @@ def test_params_file_is_read_with_its_signs(model, tmp_path):
     assert [code for code, _ in model.convert(plain, inputs, noise=False)] == [40, 300, 700]
     assert [code for code, _ in model.convert(shifted, inputs, noise=False)] == [38, 298, 698]
     assert [code for code, _ in model.convert(held, inputs, noise=False)] == [37, 297, 697]
+
+
+def one_term(name, value_uv, correlation=0.0):
+    """Noise records with every term zero but one."""
+    from thoramp_model import params
+
+    terms = {term: 0.0 for term in params.NOISE_TERMS}
+    terms[name] = value_uv
+    return {**terms, "input_noise_uv": value_uv, "fine_correlation": correlation}
+
+
+def measured_sigma_uv(model, params_file, seed):
+    from thoramp_meas.code_noise import pooled_sigma, transitions, window_levels
+
+    levels = window_levels(300.0, 4.0, 0.1, 16)
+    codes = [code for code, _ in model.convert(params_file, [pixel(level) for level in levels], seed=seed)]
+    return pooled_sigma(transitions(levels, codes)) * LSB * 1e6
+
+
+# Each term, alone at 500 uV, shows in the codes at 500 uV referred to the input,
+# whether it enters at S_R, S_A, S_C, once a conversion or on every fine sample.
+@pytest.mark.parametrize("name, correlation", [("ktc_cs_uv", 0.0), ("ktc_p2_uv", 0.0), ("autozero_uv", 0.0),
+                                               ("chain_uv", 0.4), ("low_band_uv", 0.0), ("vcm1_uv", 0.0)])
+def test_each_term_reaches_the_input_whole(model, tmp_path, name, correlation):
+    from thoramp_model import params
+
+    path = tmp_path / "one.txt"
+    params.write(path, {**ideal_params(), **one_term(name, 500.0, correlation)})
+    assert measured_sigma_uv(model, path, seed=5) == pytest.approx(500.0, rel=0.15)
+
+
+def test_noise_off_turns_every_term_off(model, tmp_path):
+    from thoramp_model import params
+
+    loud = tmp_path / "loud.txt"
+    terms = {term: 400.0 for term in params.NOISE_TERMS}
+    params.write(loud, {**ideal_params(), **terms, "input_noise_uv": 400.0 * len(terms) ** 0.5,
+                        "fine_correlation": 0.5})
+    inputs = [pixel(level) for level in [40.5, 300.5, 700.5] * 4]
+    assert [code for code, _ in model.convert(loud, inputs, noise=False)] == [40, 300, 700] * 4
+    assert len({code for code, _ in model.convert(loud, inputs[1::3] * 8, seed=2)}) > 1
+
+
+def test_noise_needs_every_noise_record(model, tmp_path):
+    from thoramp_model import params
+
+    quiet = tmp_path / "quiet.txt"
+    params.write(quiet, ideal_params())
+    assert model.convert(quiet, [pixel(40.5)], noise=False) == [(40, 0)]
+    with pytest.raises(ModelError):
+        model.convert(quiet, [pixel(40.5)], noise=True)
+    partial = tmp_path / "partial.txt"
+    text = params.format_params({**ideal_params(), **one_term("chain_uv", 100.0)})
+    partial.write_text(text.replace("fine_correlation", "# fine_correlation"))
+    with pytest.raises(ModelError):
+        model.convert(partial, [pixel(40.5)], noise=False)

@@ -3,9 +3,19 @@ import pytest
 from thoramp_model import params
 
 
+TERMS = {"ktc_cs_uv": 154.0, "ktc_p2_uv": 92.0, "autozero_uv": 166.0, "chain_uv": 113.0, "low_band_uv": 26.0,
+         "vcm1_uv": 11.0, "held_line_uv": 125.0, "frozen_fine_uv": 132.0, "autozero_line_uv": 45.0,
+         "fine_line_uv": 65.0}
+
+
+def noise():
+    total = sum(value ** 2 for value in TERMS.values()) ** 0.5
+    return {**TERMS, "input_noise_uv": total, "fine_correlation": 0.3}
+
+
 def design():
     return {
-        "alpha": 0.936, "beta": 0.867, "c_p1": 4.8e-13, "c_p2": 5.8e-13, "temperature": 300.15,
+        "alpha": 0.936, "beta": 0.867,
         "offset_coarse": 4e-4, "offset_fine": -2e-4, "coarse_settle": 0.001, "sh_early_shift": -6e-4,
         "coarse_tap": [1.5 - k / 32 for k in range(33)],
         "fine_tap": [[1.0 + (48 - t) * 0.00114 for t in range(64)] for _ in range(32)],
@@ -53,3 +63,34 @@ def test_table_order_and_sign():
     values["return"] = [(-0.001, 60.0), (0.004, 30.0)]
     with pytest.raises(params.ParamsError):
         params.format_params(values)
+
+
+def test_noise_round_trip_and_absence():
+    values = {**design(), **noise()}
+    again = params.parse(params.format_params(values))
+    assert again["autozero_uv"] == pytest.approx(166.0)
+    assert again["fine_correlation"] == pytest.approx(0.3)
+    assert again["input_noise_uv"] == pytest.approx(noise()["input_noise_uv"])
+    assert not params.has_noise(params.parse(params.format_params(design())))
+
+
+@pytest.mark.parametrize("drop", ["chain_uv", "input_noise_uv", "fine_correlation"])
+def test_partial_noise_records_fail(drop):
+    values = {**design(), **noise()}
+    del values[drop]
+    with pytest.raises(params.ParamsError):
+        params.format_params(values)
+
+
+def test_noise_total_and_signs():
+    # a total that is not the terms' root-sum-square, as when a term is lost or doubled
+    for changes in [{"input_noise_uv": 2 * noise()["input_noise_uv"]}, {"chain_uv": 226.0},
+                    {"autozero_uv": -166.0}, {"fine_correlation": 1.0}, {"fine_correlation": float("nan")},
+                    {"held_line_uv": float("nan")}]:
+        with pytest.raises(params.ParamsError):
+            params.format_params({**design(), **noise(), **changes})
+    text = params.format_params({**design(), **noise()})
+    with pytest.raises(params.ParamsError):
+        params.parse(text + "chain_uv 113\n")
+    with pytest.raises(params.ParamsError):
+        params.parse(text.replace("low_band_uv 26", "low_band_uv x"))

@@ -11,6 +11,7 @@ from .waveform import MeasurementError
 
 PARAMS = "params.txt"
 MISMATCH_PARAMS = "params_mismatch.txt"
+DELAY_HITS = 32
 
 
 def run_folder():
@@ -20,10 +21,13 @@ def run_folder():
     return Path(folder)
 
 
-def characterise(folder, environment=None):
-    """Block runs of this corner into folder/params.txt and folder/params_mismatch.txt."""
-    result = subprocess.run([sys.executable, "-m", "thoramp_model.characterise", str(folder / PARAMS)],
-                            capture_output=True, text=True, env=environment)
+def characterise(folder, environment=None, noise=False):
+    """Block runs of this corner into folder/params.txt and folder/params_mismatch.txt; with
+    noise, the noise bench's terms too, which conversions with the noise on need."""
+    command = [sys.executable, "-m", "thoramp_model.characterise", str(folder / PARAMS)]
+    if not noise:
+        command.append("--no-noise")
+    result = subprocess.run(command, capture_output=True, text=True, env=environment)
     sys.stderr.write(result.stderr)
     if result.returncode != 0:
         raise MeasurementError(f"characterisation failed ({result.returncode})")
@@ -75,9 +79,12 @@ def calibrated(seed):
     """This corner's block runs, then the model on the mismatched ladder, calibrated from its codes."""
     from .calibration import calibrate
     folder = run_folder()
-    _, mismatched = characterise(folder)
+    _, mismatched = characterise(folder, noise=True)
     convert = converter(model_in(folder), mismatched, seed=seed)
-    calibration = calibrate(convert)
+    # The S_H delay ramps take as many conversions a code as the linearity ramp:
+    # with 8, noise alone reads about 0.7 LSB of DNL and outweighs the delays'
+    # own differences.
+    calibration = calibrate(convert, delay_hits=DELAY_HITS)
     for line in calibration.lines():
         print(f"calibration: {line}")
     return folder, convert, calibration

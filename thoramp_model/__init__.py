@@ -109,7 +109,7 @@ class Model:
         params_file: a parameter file, or None for design values.
         inputs: (v_reset, v_signal) pairs in volts, or (v_reset, v_signal, ftrim, sh_delay).
         ftrim (0 to 31) and sh_delay (0 to 3): the trims of inputs given as pairs.
-        seed: seeds the kT/C draws. noise: False turns every draw off.
+        seed: seeds the noise draws. noise: False turns every draw off.
         """
         inputs = list(inputs)
         if not inputs:

@@ -2,7 +2,8 @@
 
 Run inside a signoff command bench as `python3 -m thoramp_model.characterise OUTFILE`.
 It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in the decks of model/
-(core_ac.sp, hold.sp, comparator.sp, ramp.sp), runs them in $SIGNOFF_DIR with
+(core_ac.sp, hold.sp, comparator.sp, ramp.sp) and in the noise bench
+(benches/noise.sp, unless --no-noise), runs them in $SIGNOFF_DIR with
 ngspice on one thread, and writes OUTFILE for the corner. A second file,
 OUTFILE with '_mismatch' before its suffix, carries the same parameters with
 the ladder taps of one fixed-seed mismatch draw of the ramp generator, for
@@ -10,6 +11,7 @@ calibration. Every run and every measurement must succeed, or it exits non-zero.
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -29,6 +31,10 @@ INPUT_LSB = 500.5                        # threshold of the comparator decks, mi
 EDGE = 1e-9
 RUN_SECONDS = 900
 MISMATCH_SEED = 7
+NOISE_DECK = ROOT / "benches" / "noise.sp"
+KIT_NOISE_CHECKS = ["rppd_ktc_ratio", "switch_ktc_ratio"]
+KIT_NOISE_TOLERANCE = 0.1
+BOLTZMANN = 1.380649e-23
 # Trial steps past the located thresholds. A fast sweep reads late, so the true
 # overdrive is larger; trials that land short are dropped, and three must remain.
 COARSE_TRIALS_LSB = [0.5, 1.5, 3.5, 7.5, 15.5]
@@ -99,13 +105,68 @@ def switch(vdd, closed_intervals):
 
 # RUNS
 
+def subcircuits(text):
+    """Each subcircuit of a netlist by lower-case name, with the lower-case words of its body."""
+    found, name = {}, None
+    for line in text.splitlines():
+        fields = line.lower().split()
+        if fields[:1] == [".subckt"] and len(fields) > 1:
+            name = fields[1]
+            found[name] = set()
+        elif fields[:1] == [".ends"]:
+            name = None
+        elif name is not None and fields and not fields[0].startswith("*"):
+            found[name].update(fields)
+    return found
+
+
+def flattened(path, cells, depth=0):
+    """A deck's lines with its includes written in, relative to each file's folder, except
+    the files whose every subcircuit the netlist already carries (and their own includes)."""
+    if depth > 8:
+        raise SimulationError(f"includes nest too deep at {path}")
+    if not path.is_file():
+        raise SimulationError(f"no file {path} to include")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.I)
+        if not match:
+            lines.append(line)
+            continue
+        target = (path.parent / match.group(1)).resolve()
+        own = set(subcircuits(target.read_text())) if target.is_file() else set()
+        if own and own <= cells:
+            continue
+        lines.extend(flattened(target, cells, depth + 1))
+    return lines
+
+
+def probes(text, netlist_cells):
+    """Inner-net probes (xdut.xout.x) of cells that the netlist carries flat, as the
+    extraction names them (xdut.xout_x)."""
+    instances = {}
+    for line in re.sub(r"\n\s*\+", " ", text).splitlines():
+        fields = [field for field in line.lower().split() if "=" not in field]
+        if len(fields) > 2 and fields[0].startswith("x") and fields[-1] in netlist_cells:
+            instances[fields[0]] = fields[-1]
+
+    def renamed(match):
+        instance, path = match.group(1).lower(), match.group(2).lower()
+        flat = path.replace(".", "_")
+        if instance in instances and flat in netlist_cells[instances[instance]]:
+            return f"{match.group(1)}.{flat}"
+        return match.group(0)
+    return re.sub(r"\b(x\w+)\.(\w+(?:\.\w+)+)\b", renamed, text, flags=re.I)
+
+
 class Runner:
-    """Runs decks of model/ with the corner's header and netlist in one folder."""
+    """Runs decks with the corner's header and netlist in one folder."""
 
     def __init__(self, folder, header, netlist, vdd):
         self.folder = Path(folder)
         self.header = Path(header)
         self.netlist = Path(netlist)
+        self.netlist_cells = subcircuits(self.netlist.read_text())
         self.vdd = vdd
         self.cpu_seconds = 0.0
         pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -113,8 +174,11 @@ class Runner:
         (self.folder / ".spiceinit").write_text(SPICEINIT + osdi)
 
     def run(self, deck, name, replace=None, header=None):
-        lines = (MODEL / deck).read_text().splitlines()
-        body = "\n".join(lines[1:])
+        """Run a deck of model/ (by name) or any deck (by path), with its includes written
+        in and the netlist's cells left to the netlist."""
+        path = MODEL / deck if isinstance(deck, str) else Path(deck)
+        lines = flattened(path, set(self.netlist_cells))
+        body = probes("\n".join(lines[1:]), self.netlist_cells)
         for key, value in (replace or {}).items():
             body = body.replace(f"@{key}@", value)
         missing = sorted(set(re.findall(r"@([A-Z_]+)@", body)))
@@ -169,8 +233,9 @@ def printed(output, name):
 # COLUMN CORE
 
 def capacitances(runner):
-    output = runner.run("core_ac.sp", "core_ac")
-    values = {name: printed(output, name) for name in ("alpha", "beta", "c_p1", "c_p2")}
+    """alpha, beta, the totals of P1 and P2, and the fine-phase correlation of the chain."""
+    output = runner.run("core_ac.sp", "core_ac", {"VDD": f"{runner.vdd:.4f}"})
+    values = {name: printed(output, name) for name in ("alpha", "beta", "c_p1", "c_p2", "fine_correlation")}
     if not (0.5 < values["alpha"] <= 1.0 and 0.5 < values["beta"] <= 1.0):
         raise MeasurementError(f"alpha {values['alpha']} or beta {values['beta']} out of range")
     if not (1e-13 < values["c_p1"] < 2e-12 and 1e-13 < values["c_p2"] < 2e-12):
@@ -376,6 +441,28 @@ def ramp(runner, header=None, step=True):
     return result
 
 
+# NOISE
+
+def noise_terms(runner):
+    """Every sampled term of the noise bench at this corner, in uV rms at P2, and its total."""
+    output = runner.run(NOISE_DECK, "noise")
+    values = {name: printed(output, name) for name in params_format.NOISE_TERMS + ["input_noise_uv"]}
+    for name in KIT_NOISE_CHECKS:
+        ratio = printed(output, name)
+        if abs(ratio - 1.0) > KIT_NOISE_TOLERANCE:
+            raise MeasurementError(f"{name} {ratio:.3f}: the kit's noise models do not give kT/C")
+    return values
+
+
+def ktc_agreement(core, terms, temperature):
+    """kT/C of P1 (two openings) and of P2 from core_ac's totals, against the noise bench's
+    ktc_cs_uv and ktc_p2_uv, in uV at P2."""
+    kt = BOLTZMANN * (temperature + 273.15)
+    from_core = {"ktc_cs_uv": math.sqrt(2 * kt / core["c_p1"]) / core["alpha"] * 1e6,
+                 "ktc_p2_uv": math.sqrt(kt / core["c_p2"]) * 1e6}
+    return {name: (value, terms[name]) for name, value in from_core.items()}
+
+
 # HEADER FOR MISMATCH
 
 def mismatch_header(text, seed):
@@ -396,17 +483,25 @@ def mismatch_header(text, seed):
 
 # MAIN
 
-def characterise(folder, header, netlist, vdd, temperature):
+def characterise(folder, header, netlist, vdd, temperature, noise=True):
+    """Parameters of the corner, the same with the mismatched ladder, and the CPU seconds.
+    With noise, the noise bench's terms too, and the notes of its kT/C check."""
     runner = Runner(folder, header, netlist, vdd)
-    values = {"temperature": temperature + 273.15}
-    values.update(capacitances(runner))
+    core = capacitances(runner)
+    values = {"alpha": core["alpha"], "beta": core["beta"]}
     values.update(hold_table(runner))
     values.update(comparator(runner, values["beta"]))
     values.update(ramp(runner))
+    notes = []
+    if noise:
+        values.update(noise_terms(runner))
+        values["fine_correlation"] = core["fine_correlation"]
+        for name, (from_core, bench) in ktc_agreement(core, values, temperature).items():
+            notes.append(f"{name}: {from_core:.1f} uV from core_ac's totals, {bench:.1f} uV from the noise bench")
     mismatch_path = Path(folder) / "header_mismatch.spice"
     mismatch_path.write_text(mismatch_header(Path(header).read_text(), MISMATCH_SEED))
     mismatched = ramp(runner, header=mismatch_path, step=False)
-    return values, {**values, **mismatched}, runner.cpu_seconds
+    return values, {**values, **mismatched}, runner.cpu_seconds, notes
 
 
 def mismatch_name(path):
@@ -417,6 +512,8 @@ def mismatch_name(path):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("output", type=Path)
+    parser.add_argument("--no-noise", action="store_true",
+                        help="leave out the noise bench, for conversions with the noise off")
     options = parser.parse_args(arguments)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -428,15 +525,20 @@ def main(arguments=None):
         print(f"characterise: signoff's environment is incomplete: {error}", file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    decks = "model/*.sp" if options.no_noise else "model/*.sp and benches/noise.sp"
     try:
-        values, mismatched, cpu = characterise(folder, header, netlist, vdd, temperature)
+        values, mismatched, cpu, notes = characterise(folder, header, netlist, vdd, temperature,
+                                                      noise=not options.no_noise)
+        note = "\n".join([f"corner {corner} at {temperature:g} C, from {decks} on the netlist of "
+                          f"{netlist.name}"] + notes)
+        for line in notes:
+            print(f"characterise: {line}", file=sys.stderr)
+        params_format.write(options.output, values, note)
+        params_format.write(mismatch_name(options.output), mismatched,
+                            note + f"\nladder taps of mismatch seed {MISMATCH_SEED}")
     except (SimulationError, MeasurementError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    note = f"corner {corner}, from model/*.sp on the netlist of {netlist.name}"
-    params_format.write(options.output, values, note)
-    params_format.write(mismatch_name(options.output), mismatched,
-                        note + f"; ladder taps of mismatch seed {MISMATCH_SEED}")
     print(f"characterise: {corner} written to {options.output} in {cpu:.1f} s of CPU", file=sys.stderr)
     return 0
 

@@ -49,7 +49,7 @@ def main():
         print(f"check: signoff's environment is incomplete: {error}", file=sys.stderr)
         return 2
     try:
-        values, mismatched, cpu = characterise(folder, header, netlist, vdd, temperature)
+        values, mismatched, cpu, _ = characterise(folder, header, netlist, vdd, temperature, noise=False)
         params_file = folder / "params.txt"
         params_format.write(params_file, values, f"corner {os.environ.get('SIGNOFF_CORNER', '')}")
         params_format.write(folder / "params_mismatch.txt", mismatched, "ladder mismatch draw")

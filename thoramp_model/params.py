@@ -1,12 +1,10 @@
 """The column model's parameter file.
 
-Plain text, one record a line, '#' starts a comment. Values are in volts,
-farads, kelvin and nanoseconds:
+Plain text, one record a line, '#' starts a comment. Values are in volts
+and nanoseconds, and the noise terms in uV rms referred to P2:
 
     alpha A                 P1 against P2 through C_S (P1 floating)
     beta B                  P2 against P3 through C_H (S_C open, S_H closed)
-    c_p1 F, c_p2 F          total capacitance of P1 and of P2, for kT/C
-    temperature K
     offset_coarse V         comparator threshold at P2, coarse phase, against the ideal
     offset_fine V           the same in the fine phase with S_BW closed
     coarse_settle S         share of the last coarse step left at the decision
@@ -17,14 +15,26 @@ farads, kelvin and nanoseconds:
     trip OVERDRIVE NS       coarse decision delay against overdrive at P2, rising
     return OVERDRIVE NS     fine decision delay with S_BW against overdrive, rising
 
+The noise records come as a group or not at all; a file without them serves
+conversions with the noise off. Each term is named as the noise bench prints it:
+
+    ktc_cs_uv, ktc_p2_uv, autozero_uv, chain_uv, low_band_uv, vcm1_uv,
+    held_line_uv, frozen_fine_uv, autozero_line_uv, fine_line_uv
+    input_noise_uv UV       the bench's total, the root-sum-square of the terms
+    fine_correlation R      of the chain's noise at two fine samples 50 ns apart
+
 The model reads the same records (model/thoramp_model.sv, read_params).
 """
 
+import math
 from pathlib import Path
 
-SCALARS = ["alpha", "beta", "c_p1", "c_p2", "temperature", "offset_coarse", "offset_fine",
-           "coarse_settle", "sh_early_shift"]
+SCALARS = ["alpha", "beta", "offset_coarse", "offset_fine", "coarse_settle", "sh_early_shift"]
+NOISE_TERMS = ["ktc_cs_uv", "ktc_p2_uv", "autozero_uv", "chain_uv", "low_band_uv", "vcm1_uv",
+               "held_line_uv", "frozen_fine_uv", "autozero_line_uv", "fine_line_uv"]
+NOISE = NOISE_TERMS + ["input_noise_uv", "fine_correlation"]
 TABLES = ["hold", "trip", "return"]
+TOTAL_TOLERANCE = 0.002                  # relative, for the printed total's rounding
 
 
 class ParamsError(ValueError):
@@ -48,12 +58,37 @@ def check(values):
             raise ParamsError(f"{name} is not in rising order")
         if name != "hold" and any(x <= 0 or y <= 0 for x, y in table):
             raise ParamsError(f"{name} needs positive overdrive and delay")
+    check_noise(values)
+
+
+def has_noise(values):
+    return any(name in values for name in NOISE)
+
+
+def check_noise(values):
+    """No noise record, or all of them: terms not negative, the total their
+    root-sum-square, the correlation within -1 and 1."""
+    if not has_noise(values):
+        return
+    missing = [name for name in NOISE if name not in values]
+    if missing:
+        raise ParamsError(f"noise records without {', '.join(missing)}")
+    if any(not values[name] >= 0 for name in NOISE_TERMS + ["input_noise_uv"]):
+        raise ParamsError("noise terms must be numbers of at least zero")
+    total = math.sqrt(sum(values[name] ** 2 for name in NOISE_TERMS))
+    if abs(total - values["input_noise_uv"]) > TOTAL_TOLERANCE * max(total, values["input_noise_uv"]):
+        raise ParamsError(f"input_noise_uv {values['input_noise_uv']:.4g} is not the terms' "
+                          f"root-sum-square {total:.4g}")
+    if not abs(values["fine_correlation"]) < 1.0:
+        raise ParamsError(f"fine_correlation {values['fine_correlation']} must lie within -1 and 1")
 
 
 def format_params(values, note=""):
     check(values)
     lines = [f"# {line}" for line in note.splitlines()]
     lines += [f"{name} {values[name]:.9g}" for name in SCALARS]
+    if has_noise(values):
+        lines += [f"{name} {values[name]:.9g}" for name in NOISE]
     lines += [f"coarse_tap {k} {v:.9f}" for k, v in enumerate(values["coarse_tap"])]
     lines += [f"fine_tap {code} {t} {v:.9f}" for code, row in enumerate(values["fine_tap"])
               for t, v in enumerate(row)]
@@ -76,7 +111,7 @@ def parse(text):
             continue
         name, numbers = fields[0], fields[1:]
         try:
-            if name in SCALARS and len(numbers) == 1:
+            if name in SCALARS + NOISE and len(numbers) == 1:
                 if name in values:
                     raise ParamsError(f"line {number}: {name} given twice")
                 values[name] = float(numbers[0])
