@@ -24,8 +24,8 @@ from thoramp_model import params as params_format  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 LIMITS = {"dnl": 0.8, "inl": 1.5}
-NOISE_TERMS = ["chain_uv", "ktc_uv", "autozero_uv", "held_line_uv", "autozero_line_uv", "fine_line_uv",
-               "input_noise_uv"]
+NOISE_TERMS = ["ktc_cs_uv", "ktc_p2_uv", "autozero_uv", "chain_uv", "low_band_uv", "vcm1_uv", "held_line_uv",
+               "frozen_fine_uv", "autozero_line_uv", "fine_line_uv", "column_uv", "line_uv", "input_noise_uv"]
 SIZE = (6.4, 3.6)
 DPI = 100
 

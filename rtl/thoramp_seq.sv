@@ -75,7 +75,10 @@ module thoramp_seq_shared (
     end else begin
       cycle   <= cycle_next;
       busy    <= running_next;
-      px_rs   <= running_next && in_range(cycle_next, 0, 19);
+      // Row select falls with S_S, one cycle after the signal sample, so the column line has
+      // come down before S_C closes in cycle 19. A line still falling after a decision at tap 1
+      // couples into the floating P2 and reads about 3.5 LSB low.
+      px_rs   <= running_next && in_range(cycle_next, 0, 17);
       px_rst  <= running_next && in_range(cycle_next, 1, 2);
       px_tx   <= running_next && in_range(cycle_next, 12, 13);
       s_s     <= running_next && (in_range(cycle_next, 0, 4) || in_range(cycle_next, 11, 17));

@@ -26,7 +26,7 @@ XSSP pix ss_hvb p2 vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=
 * S_C is a lone NMOS with a dummy on P2: a transmission gate and half-size dummies
 * left a 7 mV step on the held level, this pair leaves a few mV with a bow of under 1 LSB over the taps.
 XSCN vrc sc_hv p2 vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4u: near 1 V of drive at tap 1 at ss_cold with vrt 50 mV high, 1.1 ns off that delay
-XSCND p2 sc_hvb p2 vss sg13_hv_nmos w=6.4u l=0.45u as=2.18p ad=2.18p ps=13.5u pd=13.5u $ 1.6 times XSCN; the dummy turns on 1.3 ns before XSCN is off, so about 3 mV still lands on P2 at mid-scale
+XSCND p2 sc_hvb p2 vss sg13_hv_nmos w=11.4u l=0.45u ng=2 as=3.88p ad=1.94p ps=24.2u pd=12.1u $ 2.85 times XSCN in two fingers; it turns on before XSCN is off, and its excess holds P2 about 3 mV above the tap to make up for the fine return's late registration, so the dark end reads 0 to 2 LSB high
 XSHN vrf sh_hv p3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fine ramp moves 1 LSB a cycle
 XSHP vrf sh_hvb p3 vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the 1.5 V end
 XSR p1 sr_hv vcm1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 V of gate drive at vcm1, injection cancels in CDS
@@ -37,15 +37,15 @@ XCH p2 p3 cap_cmim w=18.2u l=18.2u $ 0.5 pF, bottom plate on P3
 
 * PREAMP1 AND OUTPUT OFFSET STORAGE
 XPA1 p1 vcm1 o1p o1n ibias vdda vss preamp1
-XCDP i2p o1n cap_cmim w=9.6u l=34.46u $ 0.5 pF a side, kT/C and the C_D divider; narrow, so the two sit side by side in the column
-XCDN i2n o1p cap_cmim w=9.6u l=34.46u $ matched to XCDP
+XCDP i2p o1n cap_cmim w=9.6u l=48.26u $ 0.7 pF a side for its kT/C; 1.4 times is the most the auto-zero's starved-diode time constant allows
+XCDN i2n o1p cap_cmim w=9.6u l=48.26u $ matched to XCDP
 * A fully steered PreAmp1 starves one diode load, whose output falls about
 * 0.35 V and takes PreAmp2's floating input with it. XCL1 is off near balance
 * and feeds the starved side once it has fallen about 0.1 V at ff_hot; with its
 * gate on vcm1 it is weaker at the slow corners, where the droop is small.
 XCL1 o1p vcm1 o1n vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ alone, without a change to PreAmp2: the droop bench's input gain falls 5 % at ff_hot (0.825 to 0.786) and under 1 % at tt
-XSAP i2p sa_hv vcm2 vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 30 kOhm, auto-zero pole near 5 MHz with PreAmp1; hv NMOS because the kit's lv PMOS switch reads excess noise
-XSAN i2n sa_hv vcm2 vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ matched to XSAP
+XSAP i2p sa_hv vcm2 vss sg13_hv_nmos w=0.3u l=0.8u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ shortened with the larger C_D, so the auto-zero keeps 33 ns with vrt 0.1 V off the reset level (19 ns at balance) and S_A carries less charge; hv NMOS because the kit's lv PMOS switch reads excess noise
+XSAN i2n sa_hv vcm2 vss sg13_hv_nmos w=0.3u l=0.8u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ matched to XSAP
 
 * PREAMP2 AND BANDWIDTH LIMIT
 * S_BW loads both PreAmp2 and PreAmp3 during the fine phase. Two poles near

@@ -53,7 +53,10 @@ def find_ftrim(convert, hits_per_code, sh_delay=0):
         if 0 <= code < FTRIM_CODES:
             gain(code)
     nearby = [code for code in gains if abs(code - centre) <= 1]
-    best = min(nearby, key=lambda code: (abs(gains[code] - 1.0), code))
+    # Neighbours whose fine spans read alike (a ramp without noise on a grid
+    # of hits that aliases the 0.75 % step) are told apart by the log
+    # interpolation between the two far probes, not by rounding in the fit.
+    best = min(nearby, key=lambda code: (round(abs(gains[code] - 1.0), 9), abs(code - guess)))
     return best, gains
 
 

@@ -181,7 +181,7 @@ module seq_column_tb;
     expected_fg = run && between(cycle, 52, 115) ? gray(63 - (cycle - 52)) : gray(48);
 
     check(busy == run, $sformatf("busy %b in cycle %0d", busy, cycle));
-    check(px_rs == (run && between(cycle, 0, 19)), $sformatf("px_rs in cycle %0d", cycle));
+    check(px_rs == (run && between(cycle, 0, 17)), $sformatf("px_rs in cycle %0d", cycle));
     check(px_rst == (run && between(cycle, 1, 2)), $sformatf("px_rst in cycle %0d", cycle));
     check(px_tx == (run && between(cycle, 12, 13)), $sformatf("px_tx in cycle %0d", cycle));
     check(s_s == (run && (between(cycle, 0, 4) || between(cycle, 11, 17))),

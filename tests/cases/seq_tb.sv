@@ -220,7 +220,7 @@ module seq_tb;
     expected_fg = run && between(cycle, 52, 115) ? gray(63 - (cycle - 52)) : gray(48);
 
     check(busy === run, $sformatf("busy %b, %s", busy, half));
-    check(px_rs === (run && between(cycle, 0, 19)), $sformatf("px_rs %b, %s", px_rs, half));
+    check(px_rs === (run && between(cycle, 0, 17)), $sformatf("px_rs %b, %s", px_rs, half));
     check(px_rst === (run && between(cycle, 1, 2)), $sformatf("px_rst %b, %s", px_rst, half));
     check(px_tx === (run && between(cycle, 12, 13)), $sformatf("px_tx %b, %s", px_tx, half));
     check(s_s === (run && (between(cycle, 0, 4) || between(cycle, 11, 17))),

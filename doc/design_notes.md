@@ -125,3 +125,13 @@ The model (model/thoramp_model.sv) runs in Icarus around the product's sequencer
 - **The S_H delay chosen on noise.** With sh_delay of 1 or more, a decision at tap 32 still opens S_H with S_C (the clamp in cycle 51), so the last coarse interval alone carries S_H's early shift, 0.65 LSB at tt. Calibration first compared the four settings on ramps of 4 conversions a code, whose largest DNL (0.75 LSB in every setting) was set by the count, and took sh_delay 1 at tt; the final ramp then read 0.82 LSB at code 986. The settings are now compared on 8 conversions a code, and tt takes sh_delay 0 (0.50 LSB).
 - **A narrow code just below full scale.** The 64-hit record of the calibrated model read its largest DNL at code 1018 (−0.70 LSB at tt). Inputs in the last LSB or so below full scale decide late at tap 32, after the last coarse registration, so S_C opened only as the fine phase began and S_H never opened, while an input a little lower decided at tap 32 with S_H opening together with S_C. The two groups carried different holds, about 0.6 LSB apart. The sequencer now holds tap 32 at the falling edge of cycle 51 when no decision has come, opening S_C and S_H as for a decision there; linearity then read 0.31, 0.31 and 0.41 LSB of DNL at tt, ss_cold and ff_hot (`signoff sim signoff/thoramp.toml linearity`).
 - **Forcing the comparator in seq_tb.** In Icarus, forcing `dut.sequencer.comp` also forces the model's own comp variable, because the two are collapsed, and a release brings back its last assigned value. The bench forces only from 5 ns after a rising edge to 5 ns after the next falling edge, so exactly one registered sample is shaped.
+
+## Input noise, every sampled term
+
+The noise bench (benches/noise.sp) counts each term as the circuit samples it. Figures below are from `signoff sim signoff/thoramp.toml noise --corner tt`, at 27 C and 85 C, on the extracted core with the ramp generator as schematic.
+
+- **The bench left out what S_C freezes and what nothing auto-zeroes.** The landed bench read 308.8 and 333.3 uV. Counting the fine line frozen on P2 as S_C opens (122 and 132 uV, since S_H still ties P3 to vrf), the band from 100 Hz to 25 kHz of the stages after C_D (22 and 26 uV), vcm1's pin at its allowance (11 uV), P2's own kT beta / C_H in place of kT / C_H, and PreAmp1 at the worse end of the vrt window (P1 47 mV off vcm1, which raised the chain and auto-zero terms by about 5 uV) gave 321 and 347.7 uV on the same circuit (9324c11 with the old C_D).
+- **The held coarse term read lower once P3 was counted.** The held error is v(P2) − beta v(P3) of the line column, not v(P2) alone, because the coarse line's noise also reaches P3 through C_H and the resistance of S_H. At tap 16 the held term fell from 161 to 125 uV at 85 C with that transfer.
+- **Gate-current noise on PreAmp2's floating inputs is not a low-band term.** Integrated from 100 Hz with the noiseless 1 GOhm bias paths, the shot noise of PreAmp2's gate current reads tens of uV, but S_A resets those nodes every conversion, so it only walks for about 5 us (a few uV). The low-band run ties PreAmp2's inputs to vcm2 through noiseless 10 kOhm, which also keeps PreAmp1 out of it.
+- **C_D at 1.4 times.** C_D went from 0.5 to 0.7 pF a side, with S_A shortened from 2 to 0.8 um so that the auto-zero keeps its 33 to 34 ns time constant with vrt 0.1 V off the reset level (19 ns at balance, 24 ns before; an ac of the auto-zero configuration on the schematic). With S_A at 1.2 um the balanced time constant stays at 24 ns but the starved case rises to 38 ns. PreAmp1's sampled share depends on the time constant, not on C_D, so only C_D's kT/C falls: the column's own terms went from 286 to 270 uV at 85 C, and 1.2 um would have saved 2 uV more. On the extraction, offset sigma over the 30 samples read 2.77 mV at tt (2.98 before), offset_systematic −0.17, 0.00 and −0.55 mV, the droop 0.017, 0.007 and 0.066 LSB (tt, ss_cold, ff_hot) and reset_offset's shift 0.75 LSB at tt.
+- **The larger C_D costs comparator delay.** cmp_delay read 18.32, 19.66 and 17.18 ns at tt, ss_cold and ff_hot (17.87, 19.35 and 16.74 before), and 22.38 ns at the slow, hot, low-supply crossing (22.02 before). The plates are 14 um longer, and o1p and o1n gained 5.4 fF each on the extraction, 1.4 fF of it between them; i2p and i2n gained 1.8 fF. C_D at 1.3 times read 19.59 ns at ss_cold.
