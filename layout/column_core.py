@@ -70,7 +70,7 @@ RESISTOR = {
 CAPACITOR = {
     "c_s": (17.25, 17.25),
     "c_h": (18.2, 18.2),
-    "c_d": (9.6, 48.26),
+    "c_d": (9.3, 49.82),
 }
 
 # GRID
@@ -243,11 +243,14 @@ class Resistors:
 class Capacitor:
     """A MIM whose plates are brought out below it (or above it), each by a Metal4 stub."""
 
-    def __init__(self, name, top_net, bottom_net, mirror=False, above=False):
+    def __init__(self, name, top_net, bottom_net, mirror=False, above=False, apart=0.0):
         self.w, self.l = CAPACITOR[name]
         self.top_net, self.bottom_net, self.mirror, self.above = top_net, bottom_net, mirror, above
         self.cell = pcell("cmim", {"w": um(self.w), "l": um(self.l)})
-        self.size = self.w + 1.2
+        # apart: extra space on the side that faces the pair's other plate
+        # (right of a plain one, left of a mirrored one)
+        self.shift = apart if mirror else 0.0
+        self.size = self.w + 1.2 + apart
         self.height = self.l
         self.top, self.bottom = (self.l + 3.6, -0.6) if above else (self.l + 0.6, -3.6)
         self.pmos = self.hv = False
@@ -260,7 +263,7 @@ class Capacitor:
         bottom_x, top_x = snap(0.25 * self.w), snap(0.75 * self.w)
         if self.mirror:
             bottom_x, top_x = self.w - bottom_x, self.w - top_x
-        return x + 0.6 + bottom_x, x + 0.6 + top_x
+        return x + self.shift + 0.6 + bottom_x, x + self.shift + 0.6 + top_x
 
     def pins(self, x, y):
         bottom_x, top_x = self.plates(x)
@@ -268,7 +271,7 @@ class Capacitor:
         return [(self.bottom_net, bottom_x, self.out(y, 1.3), side, "m4"), (self.top_net, top_x, self.out(y, 3.3), side, "m4")]
 
     def draw(self, x, y):
-        top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(x + 0.6, y))))
+        top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(x + self.shift + 0.6, y))))
         bottom_x, top_x = self.plates(x)
         out = lambda depth: self.out(y, depth)
         rect("m5", bottom_x - 0.4, out(1.6), bottom_x + 0.4, out(0.5))
@@ -347,7 +350,10 @@ ROWS = [
             Mos("nmosHV", ("o1n", "o1n", "vss", "vss"), "pa1_load"),
             Mos("nmosHV", ("o1p", "o1p", "vss", "vss"), "pa1_load")]),
     (None, [Mos("nmosHV", ("o1p", "vcm1", "o1n", "vss"), "pa1_clamp")]),
-    (None, [Capacitor("c_d", "i2p", "o1n", above=True), Capacitor("c_d", "i2n", "o1p", mirror=True, above=True)]),
+    # C_D's bottom plates (o1n, o1p) 1.8 um apart, as far as the row allows: at 0.6 um
+    # they coupled 6.1 fF across PreAmp1's outputs, and now 3.4 fF with the wiring
+    (None, [Capacitor("c_d", "i2p", "o1n", above=True, apart=0.6),
+            Capacitor("c_d", "i2n", "o1p", mirror=True, above=True, apart=0.6)]),
     (None, [Mos("nmosHV", ("i2p", "sa_hv", "vcm2", "vss"), "s_a"),
             Mos("nmosHV", ("i2n", "sa_hv", "vcm2", "vss"), "s_a")]),
 

@@ -37,8 +37,8 @@ XCH p2 p3 cap_cmim w=18.2u l=18.2u $ 0.5 pF, bottom plate on P3
 
 * PREAMP1 AND OUTPUT OFFSET STORAGE
 XPA1 p1 vcm1 o1p o1n ibias vdda vss preamp1
-XCDP i2p o1n cap_cmim w=9.6u l=48.26u $ 0.7 pF a side for its kT/C; 1.4 times is the most the auto-zero's starved-diode time constant allows
-XCDN i2n o1p cap_cmim w=9.6u l=48.26u $ matched to XCDP
+XCDP i2p o1n cap_cmim w=9.3u l=49.82u $ 0.7 pF a side for its kT/C; 1.4 times is the most the auto-zero's starved-diode time constant allows; narrowed so the bottom plates lie 1.8 um apart
+XCDN i2n o1p cap_cmim w=9.3u l=49.82u $ matched to XCDP
 * A fully steered PreAmp1 starves one diode load, whose output falls about
 * 0.35 V and takes PreAmp2's floating input with it. XCL1 is off near balance
 * and feeds the starved side once it has fallen about 0.1 V at ff_hot; with its

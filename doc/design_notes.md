@@ -135,3 +135,18 @@ The noise bench (benches/noise.sp) counts each term as the circuit samples it. F
 - **Gate-current noise on PreAmp2's floating inputs is not a low-band term.** Integrated from 100 Hz with the noiseless 1 GOhm bias paths, the shot noise of PreAmp2's gate current reads tens of uV, but S_A resets those nodes every conversion, so it only walks for about 5 us (a few uV). The low-band run ties PreAmp2's inputs to vcm2 through noiseless 10 kOhm, which also keeps PreAmp1 out of it.
 - **C_D at 1.4 times.** C_D went from 0.5 to 0.7 pF a side, with S_A shortened from 2 to 0.8 um so that the auto-zero keeps its 33 to 34 ns time constant with vrt 0.1 V off the reset level (19 ns at balance, 24 ns before; an ac of the auto-zero configuration on the schematic). With S_A at 1.2 um the balanced time constant stays at 24 ns but the starved case rises to 38 ns. PreAmp1's sampled share depends on the time constant, not on C_D, so only C_D's kT/C falls: the column's own terms went from 286 to 270 uV at 85 C, and 1.2 um would have saved 2 uV more. On the extraction, offset sigma over the 30 samples read 2.77 mV at tt (2.98 before), offset_systematic −0.17, 0.00 and −0.55 mV, the droop 0.017, 0.007 and 0.066 LSB (tt, ss_cold, ff_hot) and reset_offset's shift 0.75 LSB at tt.
 - **The larger C_D costs comparator delay.** cmp_delay read 18.32, 19.66 and 17.18 ns at tt, ss_cold and ff_hot (17.87, 19.35 and 16.74 before), and 22.38 ns at the slow, hot, low-supply crossing (22.02 before). The plates are 14 um longer, and o1p and o1n gained 5.4 fF each on the extraction, 1.4 fF of it between them; i2p and i2n gained 1.8 fF. C_D at 1.3 times read 19.59 ns at ss_cold.
+- **Quiet ramp lines, the variants.** Each was run with `signoff sim signoff/thoramp.toml rampbuf noise` at tt (and rampbuf at ss_cold and ff_hot) on the extracted core with the old C_D; kept or not:
+  - Kept: the coarse buffer's pair at 128u/0.45u (was long and narrow) with a 240 uA tail, Cc 2.4 pF and Rz 1.9 kohm; the fine buffer's pair at 256u/0.45u on 80 uA, its mirror 8u/2u in two fingers, Cc 5.2 pF and a 60 uA output branch; coarse string units 16u/6u (102 ohm); the fine divider four times wider; the fine string's end caps 5.4 pF; the fine tree's upper levels 4, 8, 8, 16 and 16 um with 1 um leaves. Phase margin 68.5, 67.5 and 65.0 degrees coarse and 74.4, 81.6 and 66.0 fine (tt, ss_cold, ff_hot), step error 0.019, 0.118 and 0.021 LSB, and the fine line's 15-tap jump 0.089, 0.167 and 0.044 LSB off at 50 ns. The held coarse term fell from 125 to 93 uV at 27 C and the fine line frozen on P2 from 122 to 62 uV. The ramp generator draws 1594, 1441 and 1749 uW (ramp_supply_uw), so ramp_power_reported misses its stretch bar.
+  - A wide coarse pair at the old 120 uA: its input and drain poles fell inside the loop, phase margin 45 to 52 degrees.
+  - A low-gm (long) coarse mirror: quieter, but node x sat near XMN6's edge of triode again (see the long mirror above).
+  - The coarse tail at 360 and 480 uA: the held term fell to about 114 and 106 uV at vrc, but the phase margin fell to 56 to 61 degrees at ff_hot; not kept.
+  - A coarse tree four times wider with 0.5 pF on every tap: the quietest held term (76.8 and 79.9 uV), but the step error rose to 0.82 to 1.22 LSB, because the wider tree's gate kick lands on the taps and the tap capacitors recover slowly; not kept.
+  - Fine leaves at 2 um: the leaf kick left the fine line 0.25 LSB off at 50 ns; kept at 1 um.
+  - The fine loop at 13 MHz (a larger Cc): quieter, but the 15-tap jump of a tap-32 hold read 0.29 LSB off at 50 ns; not kept. Moving the fine Rz trades phase margin at ff_hot against that jump at ss_cold; the kept value sits between.
+  - A one-finger fine mirror failed the trim bench's DC sweep at some of the 30 mismatch samples; two fingers pass all 30. The cause was not found.
+- **The dark end.** Conversions near 2, 10 and 20 LSB read 2 to 4 LSB lower than the rest of the range before this work. The causes, each from a transient of the whole column at tt (benches/dark.sp and probes of its nodes): the pixel's row select line falling inside the first coarse interval couples 2.06 fF into P2 while it floats (about −3.6 LSB on that interval only); S_C and its dummy opening (−3 to −4 mV on P2); the coarse line still moving after the hold (about −1 LSB at tap 1, nothing at tap 32); the fine return's latency (a mean of 2.44 cycles against the one the code adds back, about −1.45 LSB); and the fine-phase threshold (−0.6 to −1.0 LSB). The sequencer now drops row select with S_S at the end of cycle 17, before P2 floats, and the S_C dummy went from 6.4 to 11.4 um in two fingers, so that its excess holds P2 about 3 mV above the tap. A pedestal in the code was tried and taken out again, because it moves the clip to the top of the range (R37). The dark bench read its code errors between 0.20 and 1.12 LSB at tt, 1.13 and 1.23 at ss_cold and 0.07 and 0.98 at ff_hot, with no code 0. The larger dummy lowered beta from about 0.86 to 0.844, so the trim bench now reads code 20.3 at tt, while the conversion benches still run at ftrim 16, about 3 % short of a coarse LSB of fine step (R23 takes the conversions to the calibrated trims).
+- **The comparator delay at the slow, hot, low-supply crossing.** With C_D at 0.7 pF, the new ramp generator and the 11.4 um dummy, `signoff sim flow/crossings.toml cmp_delay --corner ss_hot_low` read 22.24 ns (tap 1 with vrt 50 mV high; PreAmp1 14.7 ns of it), against the 22.02 ns it read before this work. Variants, each on its own extraction:
+  - S_C at 5.5 um with the dummy at 12.2 um: 21.72 ns, but the dark bench at tt read −3.8 to −1.7 LSB; S_C at 6.5 um with 12.6 um: 21.50 ns and −5.8 to −1.7 LSB. Noise stayed at 274.2 and 298.7 uV (5.5 um) and 274.3 and 298.8 uV (6.5 um). Each um of S_C moves the dark end about −3 LSB: half its channel charge and the overlap charge of its 3 V gate edge land on P2.
+  - S_C at 5.5 um with the dummy at 16.4, 18.4 and 20.4 um: the dark bench at tt read +2.3 to +4.1, +6.3 to +7.2 and +11.2 to +12.1 LSB (about 1.6 LSB a um of dummy), and the delay 21.74 ns at 18.4 um. With the dummy at 14.6 um, cmp_delay read 18.11, 19.41 and 17.00 ns at tt, ss_cold and ff_hot and 21.72 ns at the crossing, noise 273.8 and 298.3 uV, and the trim bench code 23.1 at tt (beta 0.827), but the dark bench read −0.68 to +0.21 LSB at tt, +1.27 to +2.18 at ss_cold and −1.73 to +0.05 at ff_hot: the wider S_C's injection varies with the corner about 2 LSB more than the dummy's, which no dummy width fits into the row's 3 LSB window. Not kept; S_C stays at 4 um with the 11.4 um dummy.
+  - C_D's bottom plates 3.2 um apart instead of 0.6 um (C_D 8.4 by 55.15 um): o1p to o1n fell from 6.1 to 3.25 fF, but the track router laid the core out anew, o1p gained coupling to sa_hv (3.6 to 5.1 fF) and to vss, o1p and o1n carried 37.2 and 31.3 fF, and the delay read 22.41 ns. Not kept.
+  - The plates 1.5 um apart at the same size (the left plate then stands 0.6 um past the field): o1p to o1n 3.59 fF, the same tracks, 22.01 ns. At 9.0 by 51.48 um and 2.4 um apart the router again laid out the core anew (42 tracks), and cmp_delay found no threshold (not analysed). At 9.3 by 49.82 um and 1.8 um apart: o1p to o1n 3.38 fF, 45 tracks as before, 22.00 ns. That one is kept; the rest of the o1p to o1n coupling is in the wiring, and the slow-hot crossing remains listed.
