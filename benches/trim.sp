@@ -10,7 +10,10 @@ Thoramp fine-range trim against the fine-to-coarse gain at P2
 .include ../spice/column_core.spice
 .include ../spice/ramp_gen.spice
 
-.option method=gear reltol=1e-4
+* itl2: up to 500 Newton iterations at a DC sweep point; with the default 50,
+* one of the 30 mismatch samples (seed 25) lost the sweep at ftrim 2 and no
+* fallback recovered it
+.option method=gear reltol=1e-4 itl2=500
 
 * SUPPLIES AND REFERENCES
 VDDA vdda 0 {vdda}

@@ -150,3 +150,4 @@ The noise bench (benches/noise.sp) counts each term as the circuit samples it. F
   - S_C at 5.5 um with the dummy at 16.4, 18.4 and 20.4 um: the dark bench at tt read +2.3 to +4.1, +6.3 to +7.2 and +11.2 to +12.1 LSB (about 1.6 LSB a um of dummy), and the delay 21.74 ns at 18.4 um. With the dummy at 14.6 um, cmp_delay read 18.11, 19.41 and 17.00 ns at tt, ss_cold and ff_hot and 21.72 ns at the crossing, noise 273.8 and 298.3 uV, and the trim bench code 23.1 at tt (beta 0.827), but the dark bench read −0.68 to +0.21 LSB at tt, +1.27 to +2.18 at ss_cold and −1.73 to +0.05 at ff_hot: the wider S_C's injection varies with the corner about 2 LSB more than the dummy's, which no dummy width fits into the row's 3 LSB window. Not kept; S_C stays at 4 um with the 11.4 um dummy.
   - C_D's bottom plates 3.2 um apart instead of 0.6 um (C_D 8.4 by 55.15 um): o1p to o1n fell from 6.1 to 3.25 fF, but the track router laid the core out anew, o1p gained coupling to sa_hv (3.6 to 5.1 fF) and to vss, o1p and o1n carried 37.2 and 31.3 fF, and the delay read 22.41 ns. Not kept.
   - The plates 1.5 um apart at the same size (the left plate then stands 0.6 um past the field): o1p to o1n 3.59 fF, the same tracks, 22.01 ns. At 9.0 by 51.48 um and 2.4 um apart the router again laid out the core anew (42 tracks), and cmp_delay found no threshold (not analysed). At 9.3 by 49.82 um and 1.8 um apart: o1p to o1n 3.38 fF, 45 tracks as before, 22.00 ns. That one is kept; the rest of the o1p to o1n coupling is in the wiring, and the slow-hot crossing remains listed.
+- **A lost trim sweep.** After C_D and the dummy changed, every mismatch draw changed with them, and at seed 25 the trim bench's DC sweep stopped at ftrim 2 ("trouble with node vrt"): Newton failed within the default 50 iterations of a sweep point, and gmin stepping, source stepping and the transient fallback all failed after it, so trim_margin_mismatch had no value. With up to 500 iterations a point (itl2), that sample's sweep runs through and reads code 20.30 with 10.70 codes of margin, as at the nominal draw.
