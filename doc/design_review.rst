@@ -7,7 +7,12 @@ through it, and a second reading of the plan and the specification followed
 against the specification (R13 to R20), and once the column core was drawn, a
 reading that had no part in it worked cases through the drawn and extracted
 core and its benches (V1 to V7). Building the column model, its calibration
-and the sequencer's testbench and flow found M1 to M3. The table keeps each finding, its severity, the fix (or why there is none) and
+and the sequencer's testbench and flow found M1 to M3. A later reading of the
+drawn core, the model and a rerun of the noise bench with extra .noise outputs
+found R21 to R32, and a reading of the proposed noise fixes against the timing
+and the budgets found R33 to R38; of these, the table holds the noise and
+offset findings (R21, R22, R32 to R38), and the model, layout and array
+findings (R23 to R31) are not in it yet. The table keeps each finding, its severity, the fix (or why there is none) and
 the test or run that covers it. A run is named by its signoff bench
 (``signoff sim signoff/thoramp.toml BENCH``); *planned* marks a test whose part
 is not built yet.
@@ -135,7 +140,7 @@ is not built yet.
      - S_C holds the coarse line's noise on P2 and the auto-zero samples it, and the noise bench left both out.
      - serious
      - noise adds the held line, auto-zero line and fine line terms from a .noise of the real generator; the string, tree and coarse buffer pair were made quieter (held term 226 to 154 uV).
-     - noise at 27 C and 85 C (held_line_uv, autozero_line_uv, fine_line_uv): 309 and 333 uV, unmet and listed in signoff/pending.
+     - noise at 27 C and 85 C (held_line_uv, autozero_line_uv, fine_line_uv): 309 and 333 uV, unmet at the time; the count and the fix that followed are R21 (273.9 and 298.4 uV at d1cdd60).
    * - R19
      - With vrt 0.1 V off the reset level PreAmp1 runs one side starved, and cmp_delay read 23 to 28 ns.
      - serious
@@ -144,13 +149,13 @@ is not built yet.
    * - R20
      - At the top taps the single-NMOS S_C and the NMOS tree lose gate drive; a step onto tap 1 read 20.4 ns at ss_cold.
      - serious
-     - S_C widened to 4 um with its dummy at 6.4 um; the upper coarse tree levels widened to 8 and 16 um.
+     - S_C widened to 4 um with its dummy at 6.4 um (11.4 um since R37); the upper coarse tree levels widened to 8 and 16 um.
      - cmp_delay judges taps 1, 16 and 31 at every corner; rampbuf's step error includes taps 0 to 1 and 1 to 2.
    * - V1
      - cmp_delay read 23.05 ns at the slow, hot, low-supply crossing (tap 1, vrt 50 mV high), PreAmp1 being the slow part.
      - serious
      - None yet within the column power: PreAmp1 at 10 uA is 0.6 ns faster for 6.6 uW.
-     - `make crossings` (doc/crossings.md): 22.02 ns at 402b3d9 after the wiring after PreAmp2 was redrawn; listed in signoff/pending (crossing_comparator_delay).
+     - `make crossings` (doc/crossings.md): 22.02 ns at 402b3d9 after the wiring after PreAmp2 was redrawn; 22.24 ns with C_D at 0.7 pF, and 22.00 ns at d1cdd60 with C_D's bottom plates 1.8 um apart; listed in signoff/pending (crossing_comparator_delay).
    * - V2
      - cmp_delay placed its 2 LSB step against the ideal threshold, so the chain's own 0.3 to 0.8 LSB offset counted as overdrive.
      - serious
@@ -184,7 +189,7 @@ is not built yet.
    * - M1
      - With sh_delay of 1 or more, a decision at tap 32 opens S_H together with S_C (S_H is forced open in cycle 51), so the last coarse interval alone carries S_H's early shift (0.65 LSB at tt). Calibration compared the settings on ramps of 4 conversions a code, whose largest DNL was set by the count, took sh_delay 1 at tt, and the final ramp read 0.82 LSB of DNL at code 986.
      - serious
-     - The calibration compares the four settings on ramps of 8 conversions a code; tt then takes sh_delay 0.
+     - The calibration compares the four settings on ramps of 8 conversions a code (32 since the model draws every noise term); tt then takes sh_delay 0.
      - linearity at every corner (dnl, inl, missing_codes): 0.50, 0.62 and 0.50 LSB of DNL (``signoff sim signoff/thoramp.toml linearity --corner tt,ss_cold,ff_hot``).
    * - M2
      - The model took the hold after P3's first fine step when S_C opened on the edge that starts the fine phase (no coarse decision), so a late decision at 1022.5 LSB read 1023 with over.
@@ -196,3 +201,48 @@ is not built yet.
      - minor
      - tests/faults/ladder_unit_length.patch draws one coarse unit 6.5 um long instead of 6 um.
      - signoff's faults check (ladder_unit_length, dnl): on a patched copy the linearity bench read 0.95 LSB of DNL and 1.79 LSB of INL at tt against 0.50 and 0.71.
+   * - R21
+     - The noise total left out the fine line frozen on P2 as S_C opens, the band below the auto-zero's high-pass of the stages after C_D, and vcm1's source, and took P2's term as kT/C_H.
+     - serious
+     - noise counts every sampled term apart (the held coarse line as v(P2) − beta v(P3), the frozen fine line, the low band from 100 Hz to 25 kHz with PreAmp2's inputs held, vcm1 at a stated pin allowance of 5 nV/√Hz to 1 MHz, kT beta/C_H, PreAmp1 at balance and 47 mV off); the ramp generator's buffers and tap networks were sized for noise, and C_D went to 0.7 pF with S_A shortened.
+     - noise at 27 C and 85 C: 273.9 and 298.4 uV, met (column terms 246.6 and 269.6 uV, line terms 119.1 and 128.0 uV; ``signoff sim signoff/thoramp.toml noise --corner tt`` at d1cdd60, doc/noise.md). The bench as it landed read 308.8 and 333.3 uV, and 321 and 348 uV on that circuit once the missing terms were added.
+   * - R22
+     - The model drew only kT/C, about half the noise bench's total, so SNDR passed without the other terms.
+     - serious
+     - The model draws every term of its corner's noise bench run, seeded, at its sampling moment (auto-zero terms as S_A opens, held and frozen lines as S_C opens, chain and fine line on each fine sample).
+     - linearity prints the calibrated model's sigma from its code transitions beside the noise bench's total (model_noise_ratio, 0.9 to 1.1): @RATIO@; sndr @SNDR@.
+   * - R32
+     - Offset sigma over the 30 seeds had no margin (2.98 mV against 3 mV).
+     - minor
+     - Judged again after C_D, S_A and S_C changed; nothing was aimed at it alone. The 30 draws change with every device added or resized, so figures of two netlists do not pair.
+     - offset, 30 samples at tt: 2.56 mV at d1cdd60 (``signoff sim signoff/thoramp.toml offset --corner tt``; 2.98 mV before), offset_systematic −0.23 mV.
+   * - R33
+     - A weak hold path beside S_C has no clock edge to open on before the coarse line moves.
+     - serious
+     - Not built: the held coarse term came down at the source (the coarse buffer and its tap networks) instead, so no delayed code edge is needed.
+     - noise (held_line_uv): 92.7 and 98.1 uV at 27 C and 85 C at d1cdd60 (125 uV at 85 C on the earlier generator, counted the same way).
+   * - R34
+     - S_H opening with S_C (sh_delay 0, or a tap-32 hold) freezes C_H's charge and defeats any filtering at the hold.
+     - serious
+     - Not built, for the reason of R33: there is no filtering at the hold, so S_H's timing is unchanged.
+     - noise counts the fine line frozen on P2 with S_H still closed (frozen_fine_uv): 62.0 and 67.8 uV at d1cdd60 (122 and 132 uV on the earlier fine buffer).
+   * - R35
+     - A quiet level on P3 during the coarse phase is kicked by every coarse step and loses the fine buffer's offset cancellation.
+     - serious
+     - P3 stays on vrf; vrf was made quiet at its source (the fine buffer's input pair and mirror, its loop, the fine divider four times wider, 5.4 pF on the fine string's ends).
+     - noise (frozen_fine_uv, fine_line_uv) and rampbuf (the fine line's 15-tap jump at 50 ns): @FINE@.
+   * - R36
+     - A larger C_D keeps the auto-zero's time constant only at balance; with vrt 0.1 V off the reset level the starved diode sets it.
+     - serious
+     - C_D grew 1.4 times (0.5 to 0.7 pF a side) and S_A was shortened from 2 to 0.8 um, so the starved case keeps about 33 ns (19 ns at balance).
+     - reset_offset at tt @RESET@; at the slow, hot, low-supply crossing in `make crossings` (doc/crossings.md) @RESETX@.
+   * - R37
+     - Codes read 6 to 8 LSB low and the first coarse interval 3 to 4 LSB lower still, so inputs below about 10 LSB read 0 without a flag.
+     - serious
+     - Row select falls with S_S at the end of cycle 17, before P2 floats, and the S_C dummy's excess holds P2 a few mV above the tap to make up the fine return's late registration and the fine-phase threshold. No pedestal in the code.
+     - dark at every corner (dark_code_error_low and _high, −0.5 to 2.5 LSB; dark_zero_codes; dark_over_flags): +0.21 to +1.10 LSB at tt, +1.18 to +1.34 LSB at ss_cold and +0.17 to +1.05 LSB at ff_hot, no code 0 and no over flag (``signoff sim signoff/thoramp.toml dark --corner tt,ss_cold,ff_hot`` at d1cdd60).
+   * - R38
+     - vcm1's noise was not counted, though P1 samples vcm1 at both S_R openings and PreAmp1 compares against it live.
+     - minor
+     - The datasheet states the noise allowed at the vcm1 pin (5 nV/√Hz, rolling off above 1 MHz), and the noise bench counts it through its transfers at both S_R openings, the auto-zero and the fine decision.
+     - noise (vcm1_uv): 11.3 and 11.2 uV at 27 C and 85 C at d1cdd60.

@@ -29,7 +29,10 @@ VRST = 1.5
 VRT = 1.5
 INPUT_LSB = 500.5                        # threshold of the comparator decks, mid-scale
 EDGE = 1e-9
-RUN_SECONDS = 900
+# A guard against a run that never ends, not a measure of speed: the noise deck
+# takes about 9 minutes at ss_cold alone and ran past 15 on a loaded machine.
+# The bench's minutes in signoff/thoramp.toml bound the whole characterisation.
+RUN_SECONDS = 2400
 MISMATCH_SEED = 7
 NOISE_DECK = ROOT / "benches" / "noise.sp"
 KIT_NOISE_CHECKS = ["rppd_ktc_ratio", "switch_ktc_ratio"]

@@ -15,8 +15,8 @@ The column core (comparator chain, C_S, C_H, C_D, switches and their drivers) is
 | code[9:0], valid, over | out | 1.2 V | result, its one-cycle strobe, over-range |
 | busy, px_rs, px_rst, px_tx | out | 1.2 V | conversion in progress, pixel row controls |
 | pix | in | 0.5 to 1.5 V | column line |
-| vrt, vrb | in | vrt within ±50 mV of the pixel reset level, vrb = vrt − 1.0 V | coarse ladder ends (about 160 uA into vrt) |
-| vcm1, vcm2 | in | 1.3 V, 0.8 V | comparator common-mode references |
+| vrt, vrb | in | vrt within ±50 mV of the pixel reset level, vrb = vrt − 1.0 V | coarse ladder ends (about 310 uA into vrt) |
+| vcm1, vcm2 | in | 1.3 V, 0.8 V | comparator common-mode references; the noise of vcm1's source may be at most 5 nV/√Hz, rolling off above 1 MHz (the noise figure counts that allowance) |
 | ibias | out of the pin | 1 uA | column bias (sunk by the array's bias generator) |
 | iramp | out of the pin | 10 uA | ramp buffer bias (5 uA each for the coarse and the fine buffer) |
 | vdda, vdd | supply | 3.3 V, 1.2 V | column |
@@ -27,7 +27,7 @@ The column core (comparator chain, C_S, C_H, C_D, switches and their drivers) is
 | Cycles | Phase | What happens |
 |---|---|---|
 | 0 to 9 | reset sample | row select rises, reset pulses in cycles 1 and 2; S_R opens at cycle 4 and S_S at cycle 5; S_C loads the top coarse tap in cycle 6; S_A opens at the end of cycle 9 |
-| 10 to 19 | signal sample | S_S and S_R close in cycle 11, transfer in cycles 12 and 13; S_R opens at 17, S_S at 18; S_C closes in cycle 19 |
+| 10 to 19 | signal sample | S_S and S_R close in cycle 11, transfer in cycles 12 and 13; S_R opens at 17; S_S opens and row select falls at 18, so the column line has come to rest before P2 is held; S_C closes in cycle 19 |
 | 20 to 51 | coarse | the coarse ramp steps tap 1 to tap 32 on rising edges; the comparator is registered on falling edges; S_C opens at the first registered decision, S_H sh_delay cycles later and by the end of cycle 51; with no decision by then, both open at the falling edge of cycle 51 and tap 32 is held |
 | 52 to 115 | fine | S_BW and S_H close; the fine line goes to tap 63 and steps up one tap a cycle; the first registered return after a registered trip gives j |
 | 116 | code | D = 32 k + 15 − j + 1 is formed and loaded; valid is high in the next cycle |
@@ -38,6 +38,28 @@ The coarse line holds tap 32 through the fine phase and returns to tap 0 in cycl
 
 vrt must sit within ±50 mV of the column's pixel reset level, which is what the spread of reset levels across an array needs. The decision point is P1 = vcm1 + alpha (V_CT − V_reset), so a vrt off the reset level makes PreAmp1 decide with its tail split unevenly. cmp_delay judges both ends of the window at every corner, and reset_offset converts the same input with vrt 0.1 V above and below the reset level at tt.
 
+## Input noise
+
+The noise figure is referred to the column input and counts every term as the circuit samples it: what a switch freezes on a node as it opens, and what the comparator sees live when it decides. Each term comes from a .noise of the extracted core (and, for the line terms, of the schematic ramp generator driving the line) at the instant that samples it, shaped by the transfer to the input; ngspice has no periodic noise analysis, so each is an estimate. From `signoff sim signoff/thoramp.toml noise --corner tt` at d1cdd60 (doc/noise.md, noise.png):
+
+| Term | Sampled | 27 C (uV) | 85 C (uV) |
+|---|---|---|---|
+| C_S's kT/C (ktc_cs_uv) | P1 at both S_R openings | 140.1 | 152.9 |
+| P2's node, kT beta / C_H (ktc_p2_uv) | P2 as S_C opens | 83.3 | 91.0 |
+| PreAmp1 and the auto-zero (autozero_uv) | C_D's stored level as S_A opens | 155.2 | 165.6 |
+| The chain in the fine phase (chain_uv) | each fine decision | 97.8 | 112.9 |
+| The stages after C_D from 100 Hz to 25 kHz (low_band_uv) | nothing auto-zeroes them | 22.2 | 26.1 |
+| vcm1 at its pin allowance (vcm1_uv) | S_R openings, the auto-zero, the fine decisions | 11.3 | 11.2 |
+| Column terms together (column_uv) | | 246.6 | 269.6 |
+| Coarse line held on P2, v(P2) − beta v(P3) (held_line_uv) | S_C opening | 92.7 | 98.1 |
+| Fine line frozen on P2 (frozen_fine_uv) | S_C opening, S_H still closed | 62.0 | 67.8 |
+| Both lines during the auto-zero (autozero_line_uv) | S_A opening | 34.3 | 37.4 |
+| Fine line in the fine phase (fine_line_uv) | each fine decision | 23.9 | 27.7 |
+| Line terms together (line_uv) | | 119.1 | 128.0 |
+| Input noise (input_noise_uv) | | 273.9 | 298.4 |
+
+PreAmp1's terms are taken with P1 at vcm1 and 47 mV off it (vrt at either end of its window), and the worse is counted. The noise of the source that drives vcm1 may be at most 5 nV/√Hz, rolling off above 1 MHz; the figure counts that allowance. The line terms are those of one column on its own line: in an array, the held coarse line is common to every column that decides on the same step, so that share appears as row-wise noise, and the shared generator's sizing for an array's load is not part of this figure (R29). The ramp generator that gives these line terms draws about 1.6 mW (rampbuf's ramp_supply_uw), above the 1000 uW stretch row.
+
 ## Calibration
 
 ftrim and sh_delay are static pins, set once per column on the test floor from the column's codes alone. The procedure below is the one the linearity and sndr benches run on the model (thoramp_meas/calibration.py).
@@ -45,7 +67,7 @@ ftrim and sh_delay are static pins, set once per column on the test floor from t
 1. Set sh_delay = 0. Apply a slow input ramp from a few LSB below zero to a few LSB above full scale, with 4 conversions a code, once at ftrim = 8 and once at ftrim = 24.
 2. In each coarse interval, take the codes of the inputs 8 to 24 LSB past the interval's start (clear of the boundaries), and fit the mean input of each code against the code. The slope is the fine step at P2 in coarse LSB, and 32 over it is the fine code span of one coarse step. Intervals more than 3 % from the median are dropped.
 3. Interpolate geometrically between the two ftrim settings for the code whose fine step is one LSB, convert the ramp at that code and its two neighbours, and keep the one closest to one LSB.
-4. At that ftrim, convert the ramp at each sh_delay from 0 to 3 with 8 conversions a code, take DNL and INL by code density, and keep the setting with the most margin to 0.8 LSB of DNL and 1.5 LSB of INL (the lower setting on a tie).
+4. At that ftrim, convert the ramp at each sh_delay from 0 to 3 with 32 conversions a code, take DNL and INL by code density, and keep the setting with the most margin to 0.8 LSB of DNL and 1.5 LSB of INL (the lower setting on a tie).
 
 sh_delay matters mostly at the top of the range. With sh_delay of 1 or more, a decision at tap 32 still opens S_H together with S_C (S_H is forced open in cycle 51), so the last coarse interval alone carries S_H's early shift, about 0.6 LSB; step 4 weighs that against the other taps.
 
@@ -97,7 +119,7 @@ Each model bench runs these block simulations itself at its own corner (model/RE
 | Coarse delay at 1, 2, 4, 16 LSB (mid-scale, vrt on the reset level) | 18.3, 15.2, 12.3, 8.2 ns | 19.6, 16.0, 12.8, 8.3 ns | 17.3, 14.7, 12.2, 8.4 ns |
 | Fine return delay with S_BW at about 1 LSB | 97 ns | 97 ns | 96 ns |
 
-The fine return takes about two cycles against the one cycle that the sequencer's code adds back, and together with S_C's shift and the fine-phase threshold this is the 5 to 7 LSB by which codes read low before the endpoint fit.
+The fine return takes two to three cycles against the one cycle that the sequencer's code adds back, and the fine-phase threshold lowers codes further; S_C's dummy, 2.85 times S_C, holds P2 a few mV above the tap and makes up both, so that the dark end reads 0 to +2 LSB high at every corner (the dark bench) and a dark pixel's noise is not clipped at code 0.
 
 ## Sequencer
 

@@ -151,3 +151,4 @@ The noise bench (benches/noise.sp) counts each term as the circuit samples it. F
   - C_D's bottom plates 3.2 um apart instead of 0.6 um (C_D 8.4 by 55.15 um): o1p to o1n fell from 6.1 to 3.25 fF, but the track router laid the core out anew, o1p gained coupling to sa_hv (3.6 to 5.1 fF) and to vss, o1p and o1n carried 37.2 and 31.3 fF, and the delay read 22.41 ns. Not kept.
   - The plates 1.5 um apart at the same size (the left plate then stands 0.6 um past the field): o1p to o1n 3.59 fF, the same tracks, 22.01 ns. At 9.0 by 51.48 um and 2.4 um apart the router again laid out the core anew (42 tracks), and cmp_delay found no threshold (not analysed). At 9.3 by 49.82 um and 1.8 um apart: o1p to o1n 3.38 fF, 45 tracks as before, 22.00 ns. That one is kept; the rest of the o1p to o1n coupling is in the wiring, and the slow-hot crossing remains listed.
 - **A lost trim sweep.** After C_D and the dummy changed, every mismatch draw changed with them, and at seed 25 the trim bench's DC sweep stopped at ftrim 2 ("trouble with node vrt"): Newton failed within the default 50 iterations of a sweep point, and gmin stepping, source stepping and the transient fallback all failed after it, so trim_margin_mismatch had no value. With up to 500 iterations a point (itl2), that sample's sweep runs through and reads code 20.30 with 10.70 codes of margin, as at the nominal draw.
+- **The ss_cold noise deck ran past its guard.** Since the model's characterisation runs the noise deck, each model bench at ss_cold spends about 9 minutes in it (28 operating points, each by dynamic gmin stepping). With the machine loaded by other runs, one `make linearity` at ss_cold passed the 900 s guard on a single ngspice run and the corner had no record. The guard is now 2400 s; it only stops a run that never ends, and the bench's minutes bound the whole.
