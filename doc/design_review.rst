@@ -145,7 +145,7 @@ is not built yet.
      - With vrt 0.1 V off the reset level PreAmp1 runs one side starved, and cmp_delay read 23 to 28 ns.
      - serious
      - The vrt window is stated as ±50 mV around the reset level (doc/datasheet.md).
-     - cmp_delay judges vrt at the reset level and 50 mV either side at every corner; reset_offset at ±0.1 V at tt (0.75 LSB in the clean-clone run of 701686d) and at the slow-hot crossing (2.70 LSB at 402b3d9, doc/crossings.md, listed).
+     - cmp_delay judges vrt at the reset level and 50 mV either side at every corner; reset_offset at ±0.1 V at tt (0.75 LSB in the clean-clone run of 701686d) and at the slow-hot crossing (2.70 LSB at 402b3d9; 1.68 LSB at d1cdd60 with S_A shortened, R36; doc/crossings.md).
    * - R20
      - At the top taps the single-NMOS S_C and the NMOS tree lose gate drive; a step onto tap 1 read 20.4 ns at ss_cold.
      - serious
@@ -235,7 +235,7 @@ is not built yet.
      - A larger C_D keeps the auto-zero's time constant only at balance; with vrt 0.1 V off the reset level the starved diode sets it.
      - serious
      - C_D grew 1.4 times (0.5 to 0.7 pF a side) and S_A was shortened from 2 to 0.8 um, so the starved case keeps about 33 ns (19 ns at balance).
-     - reset_offset at tt @RESET@; at the slow, hot, low-supply crossing in `make crossings` (doc/crossings.md) @RESETX@.
+     - reset_offset at tt @RESET@; at the slow, hot, low-supply crossing in `make crossings` at d1cdd60 (doc/crossings.md) 1.68 LSB, met (2.70 LSB at 402b3d9).
    * - R37
      - Codes read 6 to 8 LSB low and the first coarse interval 3 to 4 LSB lower still, so inputs below about 10 LSB read 0 without a flag.
      - serious

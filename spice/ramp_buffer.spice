@@ -12,10 +12,10 @@ XMP5 tail ibias vdda vdda sg13_hv_pmos w=96u l=1u ng=24 as=17.68p ad=16.32p ps=1
 * at this current puts its input and drain poles inside the loop.
 XMP1 d1 inn tail tail sg13_hv_pmos w=128u l=0.45u ng=16 as=24.48p ad=21.76p ps=150.1u pd=133.4u
 XMP2 x inp tail tail sg13_hv_pmos w=128u l=0.45u ng=16 as=24.48p ad=21.76p ps=150.1u pd=133.4u
-* The mirror's current density is close to XMN6's: a longer, lower-gm mirror pushed
-* XMN4 to the edge of triode and the line gain error to 0.8 %.
-XMN3 d1 d1 vss vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
-XMN4 x d1 vss vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+* 32u: a lower diode Vgs keeps the pair off triode with the line at vrb (16u left 0.19 V
+* across it, tap INL 4 LSB at ff_hot; 32u 0.9, 64u 0.4 but 1.3 uV more noise); a long mirror gave 0.8 % gain error.
+XMN3 d1 d1 vss vss sg13_hv_nmos w=32u l=1u ng=4 as=8.16p ad=6.8p ps=52.08u pd=43.4u
+XMN4 x d1 vss vss sg13_hv_nmos w=32u l=1u ng=4 as=8.16p ad=6.8p ps=52.08u pd=43.4u
 
 * OUTPUT STAGE
 XMN6 out x vss vss sg13_hv_nmos w=100u l=0.45u ng=10 as=20.4p ad=17p ps=124.1u pd=103.4u

@@ -107,7 +107,7 @@ Figures are from `signoff sim` of rampbuf, trim, ladder and noise, with the gene
 - **The DC boundary inputs (R15).** Three sizing attempts are recorded above. The dc bench now stops after a probe conversion, reads the sampled offset and shifts every judged input by it with `alter`, then resumes. `alterparam` with `reset` cannot be used, because d_cosim cannot rerun its Icarus simulation ("This VVP simulation has already run and can not be reused"); `stop when time > ...`, `alter`, `delete all` and `resume` work, and without `delete all` the stop fires again at once. The inputs sample within ±0.5 LSB of 511 and 513 at every corner.
 - **ftrim 31 no longer right.** After the re-range, ftrim = 31 made the fine step about 8 % large and the boundary step read 4 to 7 codes. The conversion benches run at ftrim = 16, beside the trim bench's 15.1 to 17.1.
 - **The kit-cell conversion record.** `v(xdut.xcol.s_r)` does not exist, because s_r is a port of the column; the node is `xdut.s_r`. That cost one 50-minute run. At reltol 1e-3 that deck also stopped with a time step too small at 1.57 us, so it runs at 1e-4 and takes 56 minutes of CPU.
-- **A flat offset on the extracted core.** The extracted core converts about 6 to 7 LSB low at tt and ss_cold (convert, top, reset_offset). It is within the 8 LSB rows of convert and top, with little margin. Most of it is S_C's injection when it opens at the decision, which the coarse-phase offset benches do not see (listed as fine_phase_offset).
+- **A flat offset on the extracted core.** The extracted core converts about 6 to 7 LSB low at tt and ss_cold (convert, top, reset_offset). It is within the 8 LSB rows of convert and top, with little margin. Most of it is S_C's injection when it opens at the decision, which the coarse-phase offset benches do not see (listed as fine_phase_offset). That offset is gone since row select falls with S_S and the S_C dummy grew (see "The dark end" below): the dark bench reads 0 to +2 LSB at every corner.
 - **The late decision came on time.** The first record placed its input 0.3 LSB below tap 16 by the ideal ladder, but the chain's coarse threshold sits about 0.65 LSB early at ss_cold and the placed input sampled 0.18 LSB below its target, so the comparator saw about 1.1 LSB of overdrive and decided within the half cycle. The record could not tell either, because it judged lateness against the ideal code, which cannot place a decision within a fraction of an LSB of a tap. The bench now places three inputs 0.45, 0.65 and 0.85 LSB past the tap's ideal level, and the conversion reader takes the tap on which the comparator's own output rose; at e06d3d9 all three rose on tap 16 after 27.2 to 31.8 ns and were held on tap 17 (doc/records/decision_ss_cold.md).
 
 ## Column model and calibration
@@ -152,3 +152,4 @@ The noise bench (benches/noise.sp) counts each term as the circuit samples it. F
   - The plates 1.5 um apart at the same size (the left plate then stands 0.6 um past the field): o1p to o1n 3.59 fF, the same tracks, 22.01 ns. At 9.0 by 51.48 um and 2.4 um apart the router again laid out the core anew (42 tracks), and cmp_delay found no threshold (not analysed). At 9.3 by 49.82 um and 1.8 um apart: o1p to o1n 3.38 fF, 45 tracks as before, 22.00 ns. That one is kept; the rest of the o1p to o1n coupling is in the wiring, and the slow-hot crossing remains listed.
 - **A lost trim sweep.** After C_D and the dummy changed, every mismatch draw changed with them, and at seed 25 the trim bench's DC sweep stopped at ftrim 2 ("trouble with node vrt"): Newton failed within the default 50 iterations of a sweep point, and gmin stepping, source stepping and the transient fallback all failed after it, so trim_margin_mismatch had no value. With up to 500 iterations a point (itl2), that sample's sweep runs through and reads code 20.30 with 10.70 codes of margin, as at the nominal draw.
 - **The ss_cold noise deck ran past its guard.** Since the model's characterisation runs the noise deck, each model bench at ss_cold spends about 9 minutes in it (28 operating points, each by dynamic gmin stepping). With the machine loaded by other runs, one `make linearity` at ss_cold passed the 900 s guard on a single ngspice run and the corner had no record. The guard is now 2400 s; it only stops a run that never ends, and the bench's minutes bound the whole.
+- **The coarse taps bent at vrb.** The clean-clone CI run of c4717fe (stopped before its end) read linearity at ff_hot as DNL 1.22 and INL 4.01 LSB (tt 0.47 and 1.28), and SNDR 49.3 dB at ff_hot. The model's coarse taps, from the ladder and the coarse buffer's DC transfer, bent by 4 LSB over the last four taps at ff_hot (1.45 LSB at tt). The new coarse buffer's wide pair has a low Vsg, and its 16u/1u mirror diode sat at 0.94 V, so with the line at 0.5 V the pair had 0.19 V across it and lost its gain: the buffer's error went from −5.6 mV at 1.0 V to −11.8 mV at 0.5 V (a DC sweep of the buffer alone at ff_hot). A mirror of 32u reads −3.9 and −5.0 mV, 64u −2.6 and −3.0 mV; the tap INL at ff_hot fell to 0.92 and 0.40 LSB. The wider mirror raises gm3/gm1 and the held coarse term: noise read 299.41 uV at 85 C with 32u and 300.68 uV with 64u. The fine buffer's pair current and Cc were doubled (160 uA, 10.4 pF, the loop unchanged), which took the frozen fine term from 67.8 to 60.6 uV: with the 32u mirror the noise reads 273.7 and 297.7 uV, with 64u 275.0 and 299.0 uV. Linearity with 64u read DNL 0.62 and INL 0.89 LSB at tt and 0.62 and 1.11 LSB at ff_hot; with 32u the calibration's ramp at ff_hot read INL 1.24 LSB. The 32u mirror and the doubled fine buffer are kept, for margin on both rows; the ramp generator draws about 260 uW more.
