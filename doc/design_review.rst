@@ -185,7 +185,7 @@ is not built yet.
      - The column draws about 80 uW against the plan's 48 uW, with PreAmp2 at 18 uA and PreAmp3 at 9 uA.
      - minor
      - None in this revision: PreAmp2 18 to 12.4 uA would save 7 uW for 0.6 ns of delay, which ss_cold does not have.
-     - power at tt (column_power): 83.0 uW (``signoff sim signoff/thoramp.toml power --corner tt`` at b2cca2d).
+     - power at tt (column_power): 83.0 uW (``signoff sim signoff/thoramp.toml power --corner tt`` at b2cca2d); 83.69 uW in the clean-clone run of 4ed6074 (listed as column_power_83uw).
    * - M1
      - With sh_delay of 1 or more, a decision at tap 32 opens S_H together with S_C (S_H is forced open in cycle 51), so the last coarse interval alone carries S_H's early shift (0.65 LSB at tt). Calibration compared the settings on ramps of 4 conversions a code, whose largest DNL was set by the count, took sh_delay 1 at tt, and the final ramp read 0.82 LSB of DNL at code 986.
      - serious
@@ -210,7 +210,7 @@ is not built yet.
      - The model drew only kT/C, about half the noise bench's total, so SNDR passed without the other terms.
      - serious
      - The model draws every term of its corner's noise bench run, seeded, at its sampling moment (auto-zero terms as S_A opens, held and frozen lines as S_C opens, chain and fine line on each fine sample).
-     - linearity prints the calibrated model's sigma from its code transitions beside the noise bench's total (model_noise_ratio, 0.9 to 1.1): @RATIO@; sndr @SNDR@.
+     - linearity prints the calibrated model's sigma from its code transitions beside the noise bench's total (model_noise_ratio, 0.9 to 1.1): 0.973, 0.987 and 1.024 at tt, ss_cold and ff_hot in the clean-clone run of 4ed6074 (DNL 0.56, 0.50 and 0.59 LSB, INL 0.97, 1.36 and 1.32 LSB); sndr 57.5, 56.6 and 57.1 dB, below the 58 dB stretch row (listed).
    * - R32
      - Offset sigma over the 30 seeds had no margin (2.98 mV against 3 mV).
      - minor
@@ -230,12 +230,12 @@ is not built yet.
      - A quiet level on P3 during the coarse phase is kicked by every coarse step and loses the fine buffer's offset cancellation.
      - serious
      - P3 stays on vrf; vrf was made quiet at its source (the fine buffer's input pair and mirror, its loop, the fine divider four times wider, 5.4 pF on the fine string's ends).
-     - noise (frozen_fine_uv, fine_line_uv) and rampbuf (the fine line's 15-tap jump at 50 ns): @FINE@.
+     - noise (frozen_fine_uv, fine_line_uv) and rampbuf (the fine line's 15-tap jump at 50 ns): frozen_fine_uv 62.0 and 67.8 uV at d1cdd60; with the fine buffer at twice its current and Cc (4ed6074) 56.8 and 60.6 uV in a targeted run.
    * - R36
      - A larger C_D keeps the auto-zero's time constant only at balance; with vrt 0.1 V off the reset level the starved diode sets it.
      - serious
      - C_D grew 1.4 times (0.5 to 0.7 pF a side) and S_A was shortened from 2 to 0.8 um, so the starved case keeps about 33 ns (19 ns at balance).
-     - reset_offset at tt @RESET@; at the slow, hot, low-supply crossing in `make crossings` at d1cdd60 (doc/crossings.md) 1.68 LSB, met (2.70 LSB at 402b3d9).
+     - reset_offset at tt in the clean-clone run of 4ed6074 (see the README); at the slow, hot, low-supply crossing in `make crossings` at d1cdd60 (doc/crossings.md) 1.68 LSB, met (2.70 LSB at 402b3d9).
    * - R37
      - Codes read 6 to 8 LSB low and the first coarse interval 3 to 4 LSB lower still, so inputs below about 10 LSB read 0 without a flag.
      - serious
