@@ -37,6 +37,8 @@ Thoramp is a 10-bit column-parallel two-step single-slope ADC for the column rea
 
 ## Results
 
+The clean-clone run of this circuit (commit 4ed6074, .ci/run with an empty HOME) had not ended when this was written: after 73 minutes on 8 cores signoff's spec check was still running. From the benches it had finished: thoramp_core SIGNOFF PASS (cmp_delay 19.43 ns at ss_cold, 23.9 um pitch); input noise 273.7 and 297.7 uV at 27 C and 85 C; cmp_delay 17.98, 19.43 and 16.63 ns at tt, ss_cold and ff_hot; the dark bench's code errors 0.30 to 1.19 LSB at tt, 1.08 to 2.00 at ss_cold and 0.16 to 1.03 at ff_hot; DNL 0.56, 0.50 and 0.59 LSB and INL 0.97, 1.36 and 1.32 LSB after calibration, model_noise_ratio 0.973, 0.987 and 1.024; SNDR 57.5, 56.6 and 57.1 dB (stretch, missed); column power 83.69 uW and ramp generator 1866 uW at tt. The table below is still that of the earlier run of 4534359, on the circuit before this work.
+
 The figures below come from `signoff run signoff/thoramp_core.toml` and `signoff run signoff/thoramp.toml` in .ci/run on a clean clone of commit 4534359, with an empty HOME, which took 65 minutes on 8 cores (294 minutes of CPU). That run ended SIGNOFF PASS for thoramp_core and SIGNOFF OPEN for thoramp: 32 of its 33 specification items passed, the one that failed (input_noise) is listed in signoff/pending, and the faults check caught all three planted faults of thoramp (and thoramp_core's one). Every figure of that run equals the run of d7bef8d, where the power bench's transient had stopped at 2.32 us; b2cca2d gave that bench a largest time step of 2 ns. The commit after 4534359 changed only documents, the generated records and the reason given in one signoff/pending row.
 
 The column core is simulated as the capacitance-only extraction of its drawn layout; the ramp generator, the bench pixel and the sequencer's kit cells are schematic. The conversion benches (convert, dc, top, reset_offset) run the sequencer as its RTL through d_cosim, with kit buffer cells on every output; the power bench runs the column logic as the kit's transistor-level cells; `make record-cells` records one whole conversion with the column logic as kit cells (doc/records/convert_cells_tt.md: code 513, the same code as the RTL run of convert, in 56 minutes of CPU, on an earlier drawing of the core). Model rows come from the model (model/thoramp_model.sv) with its parameters from block runs on the extracted core at the same corner, calibrated from a mismatched seed.
