@@ -81,6 +81,8 @@ Run: the linearity bench in the clean-clone CI run of commit d7bef8d (model with
 
 ## Characteristics
 
+The table below is of commit 4534359, the circuit before the noise and dark-end work; the clean-clone run of the present circuit (4ed6074) had not ended when this was written, and the figures it had read are in the README's Results. The noise terms above are of d1cdd60.
+
 Transistor and model figures are from `signoff run` in .ci/run on a clean clone of commit 4534359 (with an empty HOME); every figure of that run equals the run of d7bef8d that the run column names, whose power bench stopped before the end of its transient (b2cca2d gave it a largest step of 2 ns). Rows of the specification that miss their limit are listed in signoff/pending with their reasons and recorded attempts.
 
 | Item | Limit | tt | ss_cold | ff_hot | Source | Run |
