@@ -58,6 +58,8 @@ The noise figure is referred to the column input and counts every term as the ci
 | Line terms together (line_uv) | | 119.1 | 128.0 |
 | Input noise (input_noise_uv) | | 273.9 | 298.4 |
 
+The present circuit (4ed6074, with the coarse buffer's wider mirror and the fine buffer at twice its current) read 273.7 and 297.7 uV in its clean-clone run, with the held coarse term at 95.5 and 101.0 uV and the frozen fine term at 56.8 and 60.6 uV (extracted core, schematic ramp generator).
+
 PreAmp1's terms are taken with P1 at vcm1 and 47 mV off it (vrt at either end of its window), and the worse is counted. The noise of the source that drives vcm1 may be at most 5 nV/√Hz, rolling off above 1 MHz; the figure counts that allowance. The line terms are those of one column on its own line: in an array, the held coarse line is common to every column that decides on the same step, so that share appears as row-wise noise, and the shared generator's sizing for an array's load is not part of this figure (R29). The ramp generator that gives these line terms draws about 1.6 mW (rampbuf's ramp_supply_uw), above the 1000 uW stretch row.
 
 ## Calibration
