@@ -410,7 +410,21 @@ module thoramp_model (
   // output follows after the delay for its overdrive. More overdrive before the
   // output moves can only bring the change forward; a reversal cancels it.
   real  pending_at = -1.0;               // time of the next output change, or -1
-  logic pending_state;
+  int   pending_id = 0;                  // the one timed change that may still land
+
+  // A timed change of the output. A later call or a reversal moves pending_id
+  // on, and the change it leaves behind lands on nothing.
+  task automatic schedule(input int id, input real wait_ns, input logic state);
+    fork
+      begin
+        #(wait_ns);
+        if (id == pending_id) begin
+          comp = state;
+          pending_at = -1.0;
+        end
+      end
+    join_none
+  endtask
 
   task automatic update_comparator();
     real input_level, overdrive, at;
@@ -422,40 +436,26 @@ module thoramp_model (
     if (target == comp) begin
       if (pending_at >= 0.0) begin
         pending_at = -1.0;
-        disable comparator_wait;
+        pending_id++;
       end
       return;
     end
     at = $realtime + (s_bw ? delay_ns(RETURN, overdrive) : delay_ns(TRIP, overdrive));
     if (pending_at < 0.0 || at < pending_at) begin
       pending_at = at;
-      pending_state = target;
-      disable comparator_wait;
+      pending_id++;
+      schedule(pending_id, at - $realtime, target);
     end
   endtask
-
-  always begin
-    wait (pending_at >= 0.0);
-    begin : comparator_wait
-      #(pending_at - $realtime);
-      comp = pending_state;
-      pending_at = -1.0;
-    end
-  end
 
   // EVENTS
   // Every change at one instant is taken together 1 ps later, because S_C and
   // S_H can open on the same edge and their order matters. Lines take their tap
   // at once; the ramp buffers' settling enters through the comparator's delay,
   // which is measured from the step, and through coarse_settle.
-  logic evaluate = 1'b0;
-
-  always @(cg, fg, ftrim, s_s, s_r, s_c, s_h, s_a, s_bw, transferred)
-    evaluate = 1'b1;
-
-  always @(posedge evaluate) begin
+  always begin
+    @(cg, fg, ftrim, s_s, s_r, s_c, s_h, s_a, s_bw, transferred);
     #0.001;
-    evaluate = 1'b0;
     if ((^{cg, fg, ftrim, s_s, s_r, s_c, s_h, s_a, s_bw}) !== 1'bx) begin
       if (coarse_tap[binary(cg)] != vrc) begin
         vrc_previous = vrc;

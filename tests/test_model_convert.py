@@ -8,8 +8,8 @@ from thoramp_model import LSB, ModelError, build, format_inputs, parse_codes, pi
 
 @pytest.fixture(scope="module")
 def model(tmp_path_factory):
-    if not (shutil.which("iverilog") and shutil.which("vvp")):
-        pytest.fail("iverilog and vvp are needed to build the model")
+    if not shutil.which("verilator"):
+        pytest.fail("verilator is needed to build the model")
     return build(tmp_path_factory.mktemp("model"))
 
 

@@ -1,7 +1,7 @@
 """Python access to the timed real-number model of one Thoramp column.
 
-The model (model/thoramp_model.sv) runs in Icarus around the product's own
-sequencer. Build it once into a folder, then convert lists of pixel levels:
+The model (model/thoramp_model.sv) runs in Verilator around the product's own
+sequencer (Icarus gives the same codes, about 40 times slower). Build it once into a folder, then convert lists of pixel levels:
 
     from thoramp_model import build, pixel
     model = build(Path("build/model"))
@@ -30,7 +30,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["model/convert_tb.sv", "model/thoramp_model.sv", "rtl/thoramp_seq.sv"]
 LSB = 1.0 / 1024
 V_RESET = 1.5
-BUILD_SECONDS = 120
+BUILD_SECONDS = 300
 SECONDS_PER_CONVERSION = 0.2
 
 
@@ -114,11 +114,10 @@ class Model:
         inputs = list(inputs)
         if not inputs:
             return []
-        vvp = _tool("vvp")
         with tempfile.TemporaryDirectory(dir=self.folder) as work:
             work = Path(work)
             (work / "inputs.txt").write_text(format_inputs(inputs, ftrim, sh_delay))
-            arguments = [vvp, "-n", str(self.binary), "+inputs=inputs.txt", "+codes=codes.txt",
+            arguments = [str(self.binary), "+inputs=inputs.txt", "+codes=codes.txt",
                          f"+seed={int(seed)}", f"+noise={1 if noise else 0}"]
             if params_file is not None:
                 params_path = Path(params_file).resolve()
@@ -150,6 +149,29 @@ def compile_harness(folder, top, sources):
     return binary
 
 
+def compile_verilated(folder, top, sources):
+    """Verilate the module top from sources and the kit's clock gate into one binary in
+    folder/obj, with a single compile job, and return the binary."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    verilator = _tool("verilator")
+    stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    gate = folder / "sg13g2_slgcp_1.v"
+    try:
+        gate.write_text(clock_gate_model(stdcell))
+    except (OSError, SystemExit) as error:
+        raise ModelError(f"no clock gate model from the kit: {error}") from error
+    # Width and style warnings of the RTL and the gate's specify block are
+    # Verilator's lint, which the sequencer's own flow covers; errors stop the build.
+    _run([verilator, "--binary", "--timing", "-j", "1", "-Wno-lint", "-Wno-style", "-Wno-SPECIFYIGN",
+          "--top-module", top, "--Mdir", str(folder / "obj"), "-o", top,
+          *[str(ROOT / source) for source in sources], str(gate)], folder, BUILD_SECONDS)
+    binary = folder / "obj" / top
+    if not binary.is_file():
+        raise ModelError(f"verilator made no {binary}")
+    return binary
+
+
 def build(folder):
     """Compile the harness, the model, the sequencer and the kit's clock gate into folder."""
-    return Model(folder, compile_harness(folder, "convert_tb", SOURCES))
+    return Model(folder, compile_verilated(folder, "convert_tb", SOURCES))

@@ -2,7 +2,7 @@
 
 Thoramp is a 10-bit two-step single-slope ADC for one column of a CMOS image sensor, on IHP SG13G2. It samples the pixel with output-offset-storage correlated double sampling, resolves 5 coarse bits on a shared coarse ramp and 6 fine bits on a shared fine ramp that spans two coarse steps, and combines them with ±16 LSB of redundancy. One conversion takes 117 cycles of the 20 MHz clock from start to valid.
 
-The column core (comparator chain, C_S, C_H, C_D, switches and their drivers) is drawn by layout/column_core.py and simulated as its capacitance-only extraction. The ramp generator, the bench pixel and the shared sequencer stay schematic. Transistor figures come from ngspice with the kit's models. Linearity and SNDR come from a timed real-number model of the column (model/thoramp_model.sv, in Icarus) whose parameters are taken from short block runs of the extracted core and the ramp generator at the same corner, and which runs the product's own sequencer RTL. The source and the run of every figure are named beside it.
+The column core (comparator chain, C_S, C_H, C_D, switches and their drivers) is drawn by layout/column_core.py and simulated as its capacitance-only extraction. The ramp generator, the bench pixel and the shared sequencer stay schematic. Transistor figures come from ngspice with the kit's models. Linearity and SNDR come from a timed real-number model of the column (model/thoramp_model.sv, in Verilator) whose parameters are taken from short block runs of the extracted core and the ramp generator at the same corner, and which runs the product's own sequencer RTL. The source and the run of every figure are named beside it.
 
 ## Pins
 

@@ -112,11 +112,12 @@ Figures are from `signoff sim` of rampbuf, trim, ladder and noise, with the gene
 
 ## Column model and calibration
 
-The model (model/thoramp_model.sv) runs in Icarus around the product's sequencer, with its parameters from block runs of the same corner (model/README.md).
+The model (model/thoramp_model.sv) ran in Icarus and now runs in Verilator around the product's sequencer, with its parameters from block runs of the same corner (model/README.md).
 
 - **String `case` in Icarus.** A `case` on strings compared wrongly ("VVP ERROR %cmp/u operand width mismatch"), so the parameter file was never read. Records are told apart with `if` and `==`.
 - **`$isunknown` in Icarus** returned 1 on a concatenation of known signals, which skipped every node update. An XOR reduction compared with `1'bx` replaces it.
-- **The comparator timer hung.** A timer built with `fork`/`join_none` inside an automatic task hung vvp. A named wait block, disabled when the timer is retimed, replaces it.
+- **The comparator timer hung.** A timer built with `fork`/`join_none` inside an automatic task hung vvp. A named wait block, disabled when the timer is retimed, replaced it.
+- **Icarus took most of CI's time.** The calibration and linearity of one model bench convert about 190 000 times, 21 minutes at ss_cold in Icarus; the clean-clone CI of 4ed6074 did not finish within its two hours. Verilator 5.046 refused the named block's `disable` from outside it, and optimised the old event flag (set in one `always`, cleared in another) into a constant, so no node ever updated. The timer is a `fork`/`join_none` in an automatic task again, each change carrying an id that a later change or a reversal retires, and the events are one `always` block waiting on the switch lines. Icarus and Verilator give the same codes as the old model on 22 000 conversions (three corners' parameter files, seeds 1, 3 and 7, noise on and off), and the old hang did not recur in Icarus; the model runs about 40 times faster in Verilator (linearity at tt: 3.8 minutes in all, block runs included, against 23).
 - **The hold on the first fine edge.** With no coarse decision, S_C opens on the same edge as the fine line's first step. The model applied P3's move and then the hold, so a late decision forced at 1022.5 LSB read 1023 with over (found by seq_tb). The hold is now taken before P3 moves, because the switch is far faster than the fine buffer.
 - **The ramp generator's operating point at ss_cold** needed gmin stepping and 128 s a run. The taps now come from the ladder alone (trees off, trim gates at vdda) and each buffer's DC transfer, in 13 s, with the same taps at tt.
 - **Transient step.** ngspice takes its largest step from tstep, so `tran 0.1n` forced 0.1 ns steps. The comparator deck runs at 0.5 ns, which halved its CPU.

@@ -44,7 +44,7 @@ The comparator deck runs twice. A first run sweeps the line fast through each th
 
 ## Python
 
-`thoramp_model.build(folder)` compiles the harness (convert_tb.sv) once, and `Model.convert(params_file, inputs, ftrim, sh_delay, seed, noise)` returns one (code, over) a conversion. `thoramp_model.pixel(level_lsb)` gives the pixel levels of an input. The harness reads `+inputs=FILE` (v_reset v_signal, and optionally ftrim sh_delay, a line) and writes `+codes=FILE` (code over, a line).
+`thoramp_model.build(folder)` verilates the harness (convert_tb.sv) once into folder/obj, and `Model.convert(params_file, inputs, ftrim, sh_delay, seed, noise)` returns one (code, over) a conversion. `thoramp_model.pixel(level_lsb)` gives the pixel levels of an input. The harness reads `+inputs=FILE` (v_reset v_signal, and optionally ftrim sh_delay, a line) and writes `+codes=FILE` (code over, a line).
 
 ## Noise from codes
 
