@@ -4,15 +4,15 @@ Thoramp fine-range trim against the fine-to-coarse gain at P2
 * lines. The fine step at vrf is the drop from fine tap 0 to tap 63 over 63,
 * for every ftrim code, and the coarse LSB at vrc is the drop from coarse tap 0
 * to tap 32 over 1024. The code that gives one LSB at P2 is interpolated.
-* The codes come from one DC sweep of vcode, whose bits drive the ftrim pins
-* through 1 kohm, nested in a sweep of fine bit 5 (tap 0 or tap 63), so every
+* The codes come from two DC sweeps of vcode, whose bits drive the ftrim pins
+* through 1 kohm, one with the fine line on tap 0 and one on tap 63, so every
 * point starts from the last.
 .include ../spice/column_core.spice
 .include ../spice/ramp_gen.spice
 
-* itl2: up to 500 Newton iterations at a DC sweep point; with the default 50,
-* one of the 30 mismatch samples (seed 25) lost the sweep at ftrim 2 and no
-* fallback recovered it
+* itl2: up to 500 Newton iterations a sweep point and a gmin or source step;
+* with the default 50, the operating point of mismatch seed 17 and a point of
+* seed 25's sweep failed every fallback
 .option method=gear reltol=1e-4 itl2=500
 
 * SUPPLIES AND REFERENCES
@@ -52,12 +52,22 @@ RFG3 fg3_src fg3 1k
 RFG2 0 fg2 1k
 RFG1 0 fg1 1k
 RFG0 0 fg0 1k
+* Sweep point i (vcode = i) sets the ftrim code to the Gray code of i, bit k
+* of floor((i + 2^k) / 2^(k+1)), so one level shifter flips from one code to
+* the next, and the sweep moves in half points, at which that bit stands at
+* mid-rail. Stepped in binary order, up to five latches flipped in one Newton
+* step and most points fell back to gmin stepping.
 VCODE vcode 0 0
-BFT4 ft4_src 0 v = {vdd} * (floor((v(vcode) + 0.5) / 16) - 2 * floor((v(vcode) + 0.5) / 32))
-BFT3 ft3_src 0 v = {vdd} * (floor((v(vcode) + 0.5) / 8) - 2 * floor((v(vcode) + 0.5) / 16))
-BFT2 ft2_src 0 v = {vdd} * (floor((v(vcode) + 0.5) / 4) - 2 * floor((v(vcode) + 0.5) / 8))
-BFT1 ft1_src 0 v = {vdd} * (floor((v(vcode) + 0.5) / 2) - 2 * floor((v(vcode) + 0.5) / 4))
-BFT0 ft0_src 0 v = {vdd} * (floor(v(vcode) + 0.5) - 2 * floor((v(vcode) + 0.5) / 2))
+BFT4 ft4_src 0 v = {vdd} * ((1 - v(vcode) + floor(v(vcode))) * (floor((floor(v(vcode)) + 16) / 32) - 2 * floor((floor(v(vcode)) + 16) / 64))
++ + (v(vcode) - floor(v(vcode))) * (floor((floor(v(vcode)) + 1 + 16) / 32) - 2 * floor((floor(v(vcode)) + 1 + 16) / 64)))
+BFT3 ft3_src 0 v = {vdd} * ((1 - v(vcode) + floor(v(vcode))) * (floor((floor(v(vcode)) + 8) / 16) - 2 * floor((floor(v(vcode)) + 8) / 32))
++ + (v(vcode) - floor(v(vcode))) * (floor((floor(v(vcode)) + 1 + 8) / 16) - 2 * floor((floor(v(vcode)) + 1 + 8) / 32)))
+BFT2 ft2_src 0 v = {vdd} * ((1 - v(vcode) + floor(v(vcode))) * (floor((floor(v(vcode)) + 4) / 8) - 2 * floor((floor(v(vcode)) + 4) / 16))
++ + (v(vcode) - floor(v(vcode))) * (floor((floor(v(vcode)) + 1 + 4) / 8) - 2 * floor((floor(v(vcode)) + 1 + 4) / 16)))
+BFT1 ft1_src 0 v = {vdd} * ((1 - v(vcode) + floor(v(vcode))) * (floor((floor(v(vcode)) + 2) / 4) - 2 * floor((floor(v(vcode)) + 2) / 8))
++ + (v(vcode) - floor(v(vcode))) * (floor((floor(v(vcode)) + 1 + 2) / 4) - 2 * floor((floor(v(vcode)) + 1 + 2) / 8)))
+BFT0 ft0_src 0 v = {vdd} * ((1 - v(vcode) + floor(v(vcode))) * (floor((floor(v(vcode)) + 1) / 2) - 2 * floor((floor(v(vcode)) + 1) / 4))
++ + (v(vcode) - floor(v(vcode))) * (floor((floor(v(vcode)) + 1 + 1) / 2) - 2 * floor((floor(v(vcode)) + 1 + 1) / 4)))
 RFT4 ft4_src ft4 1k
 RFT3 ft3_src ft3 1k
 RFT2 ft2_src ft2 1k
@@ -100,6 +110,7 @@ set num_threads=1
 * they outlive the analysis plots.
 let store = vector(4)
 let step = vector(32)
+let tap_low = vector(32)
 let vdd_v = 0
 
 * GAIN OF THE FINE LINE ONTO P2
@@ -127,16 +138,35 @@ let fine_gain = store[1]
 let lsb = (store[2] - store[3]) / 1024
 
 * FINE STEP AT VRF FOR EVERY CODE
+* tap 0 up the points, then tap 63 down them
 alter vfg3 dc = 0
-dc vcode 0 31 1 vfg5 0 $&vdd_v $&vdd_v
-let code = 0
-while code < 32
-  let top_index = code + 32
-  let step[code] = (v(vrf)[code] - v(vrf)[top_index]) / 63 / lsb
-  let code = code + 1
+alter vfg5 dc = 0
+dc vcode 0 31 0.5
+let point = 0
+while point < 32
+  let index = 2 * point
+  let tap_low[point] = v(vrf)[index]
+  let point = point + 1
 end
 destroy all
 alter vfg5 dc = $&vdd_v
+dc vcode 31 0 -0.5
+let point = 0
+while point < 32
+  let index = 62 - 2 * point
+  let bit = 0
+  let weight = 1
+  let code = 0
+  while bit < 5
+    let gray_bit = floor((point + weight) / (2 * weight)) - 2 * floor((point + weight) / (4 * weight))
+    let code = code + weight * gray_bit
+    let weight = 2 * weight
+    let bit = bit + 1
+  end
+  let step[code] = (tap_low[point] - v(vrf)[index]) / 63 / lsb
+  let point = point + 1
+end
+destroy all
 alter vfg3 dc = $&vdd_v
 
 * TRIM CODE, MARGIN AND RESOLUTION
