@@ -40,27 +40,25 @@ vrt must sit within ±50 mV of the column's pixel reset level, which is what the
 
 ## Input noise
 
-The noise figure is referred to the column input and counts every term as the circuit samples it: what a switch freezes on a node as it opens, and what the comparator sees live when it decides. Each term comes from a .noise of the extracted core (and, for the line terms, of the schematic ramp generator driving the line) at the instant that samples it, shaped by the transfer to the input; ngspice has no periodic noise analysis, so each is an estimate. From `signoff sim signoff/thoramp.toml noise --corner tt` at d1cdd60 (doc/noise.md, noise.png):
+The noise figure is referred to the column input and counts every term as the circuit samples it: what a switch freezes on a node as it opens, and what the comparator sees live when it decides. Each term comes from a .noise of the extracted core (and, for the line terms, of the schematic ramp generator driving the line) at the instant that samples it, shaped by the transfer to the input; ngspice has no periodic noise analysis, so each is an estimate. From the noise bench in the clean-clone CI run of 3e593f4 (doc/noise.md and noise.png, from `make noise-plot` at 312b620 on the same circuit, read the same figures):
 
 | Term | Sampled | 27 C (uV) | 85 C (uV) |
 |---|---|---|---|
-| C_S's kT/C (ktc_cs_uv) | P1 at both S_R openings | 140.1 | 152.9 |
+| C_S's kT/C (ktc_cs_uv) | P1 at both S_R openings | 140.0 | 152.9 |
 | P2's node, kT beta / C_H (ktc_p2_uv) | P2 as S_C opens | 83.3 | 91.0 |
 | PreAmp1 and the auto-zero (autozero_uv) | C_D's stored level as S_A opens | 155.2 | 165.6 |
 | The chain in the fine phase (chain_uv) | each fine decision | 97.8 | 112.9 |
 | The stages after C_D from 100 Hz to 25 kHz (low_band_uv) | nothing auto-zeroes them | 22.2 | 26.1 |
 | vcm1 at its pin allowance (vcm1_uv) | S_R openings, the auto-zero, the fine decisions | 11.3 | 11.2 |
-| Column terms together (column_uv) | | 246.6 | 269.6 |
-| Coarse line held on P2, v(P2) − beta v(P3) (held_line_uv) | S_C opening | 92.7 | 98.1 |
-| Fine line frozen on P2 (frozen_fine_uv) | S_C opening, S_H still closed | 62.0 | 67.8 |
-| Both lines during the auto-zero (autozero_line_uv) | S_A opening | 34.3 | 37.4 |
-| Fine line in the fine phase (fine_line_uv) | each fine decision | 23.9 | 27.7 |
-| Line terms together (line_uv) | | 119.1 | 128.0 |
-| Input noise (input_noise_uv) | | 273.9 | 298.4 |
+| Column terms together (column_uv) | | 246.6 | 269.5 |
+| Coarse line held on P2, v(P2) − beta v(P3) (held_line_uv) | S_C opening | 95.5 | 101.0 |
+| Fine line frozen on P2 (frozen_fine_uv) | S_C opening, S_H still closed | 56.8 | 60.6 |
+| Both lines during the auto-zero (autozero_line_uv) | S_A opening | 34.9 | 38.0 |
+| Fine line in the fine phase (fine_line_uv) | each fine decision | 22.2 | 25.7 |
+| Line terms together (line_uv) | | 118.6 | 126.4 |
+| Input noise (input_noise_uv) | | 273.7 | 297.7 |
 
-The present circuit (4ed6074, with the coarse buffer's wider mirror and the fine buffer at twice its current) read 273.7 and 297.7 uV in its clean-clone run, with the held coarse term at 95.5 and 101.0 uV and the frozen fine term at 56.8 and 60.6 uV (extracted core, schematic ramp generator).
-
-PreAmp1's terms are taken with P1 at vcm1 and 47 mV off it (vrt at either end of its window), and the worse is counted. The noise of the source that drives vcm1 may be at most 5 nV/√Hz, rolling off above 1 MHz; the figure counts that allowance. The line terms are those of one column on its own line: in an array, the held coarse line is common to every column that decides on the same step, so that share appears as row-wise noise, and the shared generator's sizing for an array's load is not part of this figure (R29). The ramp generator that gives these line terms draws about 1.6 mW (rampbuf's ramp_supply_uw), above the 1000 uW stretch row.
+PreAmp1's terms are taken with P1 at vcm1 and 47 mV off it (vrt at either end of its window), and the worse is counted. The noise of the source that drives vcm1 may be at most 5 nV/√Hz, rolling off above 1 MHz; the figure counts that allowance. The line terms are those of one column on its own line: in an array, the held coarse line is common to every column that decides on the same step, so that share appears as row-wise noise, and the shared generator's sizing for an array's load is not part of this figure (R29). The ramp generator that gives these line terms draws 1.87 mW at tt (the power bench), above the 1000 uW stretch row.
 
 ## Calibration
 
@@ -75,53 +73,70 @@ sh_delay matters mostly at the top of the range. With sh_delay of 1 or more, a d
 
 | Corner | ftrim found | sh_delay found | Fine step at the chosen ftrim |
 |---|---|---|---|
-| tt | 15 | 0 | 1.0014 LSB |
-| ss_cold | 13 | 0 | 0.9984 LSB |
-| ff_hot | 17 | 0 | 1.0002 LSB |
+| tt | 22 | 0 | 1.0011 LSB |
+| ss_cold | 20 | 0 | 1.0030 LSB |
+| ff_hot | 24 | 0 | 1.0017 LSB |
 
-Run: the linearity bench in the clean-clone CI run of commit d7bef8d (model with the ladder of mismatch seed 7). The trim bench (transistors) of the same run reads the needed code within one or two: 15.1 at tt, 13.5 at ss_cold and 17.1 at ff_hot.
+Run: the linearity bench in the clean-clone CI run of commit 3e593f4 (model with the ladder of mismatch seed 7). The trim bench (transistors, nominal devices) of the same run reads the code that gives one LSB at P2 as 20.0 at tt, 18.2 at ss_cold and 22.3 at ff_hot.
 
 ## Characteristics
 
-The table below is of commit 4534359, the circuit before the noise and dark-end work; the clean-clone run of the present circuit (4ed6074) had not ended when this was written, and the figures it had read are in the README's Results. The noise terms above are of d1cdd60.
+Transistor and model figures are from `signoff run` in .ci/run on a clean clone of commit 3e593f4 (with an empty HOME). Rows of the specification that miss their limit are listed in signoff/pending with their reasons and recorded attempts; figures in bold miss their row.
 
-Transistor and model figures are from `signoff run` in .ci/run on a clean clone of commit 4534359 (with an empty HOME); every figure of that run equals the run of d7bef8d that the run column names, whose power bench stopped before the end of its transient (b2cca2d gave it a largest step of 2 ns). Rows of the specification that miss their limit are listed in signoff/pending with their reasons and recorded attempts.
+| Row | Limit | tt | ss_cold | ff_hot | Source, bench |
+|---|---|---|---|---|---|
+| Mid-scale conversion code error (CDS, offset and gain included) | ≤ 8 LSB at tt | 0.13 | | | extracted core, convert |
+| Conversion time, start to valid | ≤ 6.0 us | 5.851 | 5.851 | 5.851 | extracted core, convert |
+| DC code error after a two-point endpoint fit (95 %, 5 %, one code either side of a coarse boundary) | ≤ 3 LSB | 0.67 | 1.52 | 0.60 | extracted core, dc |
+| DC gain error (stretch row, reported) | ±1 % | -0.10 % | -0.19 % | 0.01 % | extracted core, dc |
+| 99 % input with sh_delay = 3, code error (project row) | ≤ 8 LSB at tt | 2.06 | | | extracted core, top |
+| Input above full scale not reading 1023 with over (project row) | 0 | 0 | 0 | 0 | extracted core, top |
+| Dark end: code error of inputs near 2, 10 and 20 LSB, lowest and highest (project rows) | −0.5 to 2.5 LSB | 0.30 to 1.19 | 1.08 to 2.00 | 0.16 to 1.03 | extracted core, dark |
+| Dark end: code 0 for an input above 3 LSB, over flags (project rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | extracted core, dark |
+| Comparator delay, 2 LSB past the measured threshold, worst of taps 1, 16, 31 and vrt ±50 mV | ≤ 20 ns | 17.98 | 19.43 | 16.63 | extracted core, cmp_delay |
+| Comparator delay, 16 LSB past (project row) | ≤ 17 ns | 8.45 | 8.46 | 8.68 | extracted core, cmp_delay |
+| Untrimmed offset, sigma of 30 fixed-seed samples | ≤ 3 mV | 2.56 | | | extracted core, offset |
+| Offset with nominal devices (project row) | ±2 mV | -0.23 | -0.04 | -0.64 | extracted core, offset |
+| Input noise, every sampled term counted, at 27 C / 85 C | ≤ 300 uV | 273.7 / 297.7 | | | extracted core, noise |
+| Column power, logic as kit cells | ≤ 100 uW | 83.7 | | | extracted core, power |
+| Ramp generator power (stretch row, reported) | ≤ 1000 uW | **1866** | | | schematic, power |
+| Coarse / fine buffer phase margin, worst of 3.0 and 3.6 pF | ≥ 60 deg | 67.0 / 91.6 | 66.1 / 96.9 | 63.5 / 78.9 | schematic, rampbuf |
+| Coarse step error at 25 ns, rated load (project row) | ≤ 0.5 LSB | 0.022 | 0.119 | 0.016 | schematic, rampbuf |
+| Fine trim: distance of the needed code from the range's ends (project row) | ≥ 2 codes | 11.0 | 12.8 | 8.7 | extracted core, trim |
+| Fine trim: step between codes (project row) | ≤ 0.8 % | 0.74 | 0.74 | 0.74 | extracted core, trim |
+| Fine trim margin, every one of 30 samples (project row) | ≥ 2 codes | 10.89 (least) | | | extracted core, trim |
+| Coarse ladder unit sigma, 30 samples (project row) | ≤ 0.6 % | 0.13 | | | schematic, ladder |
+| Code shift, vrt 0.1 V above and below the reset level (project row) | ≤ 2 LSB | 0.75 | | | extracted core, reset_offset |
+| Droop of PreAmp2's floating inputs after a bright input (project row) | ≤ 0.1 LSB | 0.017 | 0.007 | 0.067 | extracted core, droop |
+| Drawn core: DRC errors, LVS | 0, match | 0, match | | | thoramp_core |
+| Column pitch (stretch row) | ≤ 10 um | **23.9** | | | thoramp_core |
+| DNL after calibration, 32 conversions a code | ≤ 0.8 LSB | 0.56 | 0.50 | 0.59 | model, linearity |
+| INL after calibration | ≤ 1.5 LSB | 0.97 | 1.36 | 1.32 | model, linearity |
+| Missing codes after calibration | 0 | 0 | 0 | 0 | model, linearity |
+| Model sigma from its codes over the noise bench's total (project row) | 0.9 to 1.1 | 0.973 | 0.987 | 1.024 | model, linearity |
+| SNDR, 95 % sine (stretch row) | ≥ 58 dB | **57.5** | **56.6** | **57.1** | model, sndr |
+| Model against transistors, four DC codes | ≤ 2 LSB | 1 | 0 | 1 | model and extracted core, dc |
+| Nine model DC codes after an endpoint fit | ≤ 3 LSB | 1.00 | 1.50 | 1.25 | model, dc |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL, seq_tb |
+| Sequencer setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 1.56 / 0.117 | | | routed kit cells, seq_flow |
+| Sequencer routing and DRC violations | 0 | 0 | | | routed kit cells, seq_flow |
+| Sequencer power, the flow's estimate (stretch row) | ≤ 35 uW | **165** | | | routed kit cells, seq_flow |
 
-| Item | Limit | tt | ss_cold | ff_hot | Source | Run |
-|---|---|---|---|---|---|---|
-| Conversion time, start to valid | ≤ 6.0 us | 5.851 us | 5.851 us | 5.851 us | extracted core | convert, d7bef8d |
-| Mid-scale code error, CDS, offset and gain included | ≤ 8 LSB at tt | 6.11 LSB | | | extracted core | convert, d7bef8d |
-| DC error after an endpoint fit (95 %, 5 %, one code either side of a coarse boundary) | ≤ 3 LSB | 0.81 | 0.06 | 0.13 | extracted core | dc, d7bef8d |
-| Gain error (reported) | ±1 % | 0.14 % | 0.02 % | 0.06 % | extracted core | dc, d7bef8d |
-| Comparator delay, 2 LSB past, worst of taps 1, 16, 31 and vrt ±50 mV | ≤ 20 ns | 17.87 ns | 19.35 ns | 16.74 ns | extracted core | cmp_delay, d7bef8d |
-| Offset, sigma of 30 fixed-seed samples | ≤ 3 mV | 2.98 mV | | | extracted core | offset, d7bef8d |
-| Droop of PreAmp2's floating inputs after a bright input | ≤ 0.1 LSB | 0.022 | 0.010 | 0.089 | extracted core | droop, d7bef8d |
-| Input noise at 27 C / 85 C (.noise estimate) | ≤ 300 uV | **309 / 333 uV** | | | extracted core | noise, d7bef8d |
-| Column power, logic as kit cells | ≤ 100 uW | 83.0 uW | | | extracted core | power, 4534359 |
-| Ramp generator power (reported) | ≤ 1000 uW | 989 uW | | | schematic | power, 4534359 |
-| Coarse / fine buffer phase margin | ≥ 60° | 66.0 / 74.6° | 62.9 / 78.7° | 64.9 / 70.2° | schematic | rampbuf, d7bef8d |
-| DNL after calibration, 32 conversions a code | ≤ 0.8 LSB | 0.34 | 0.29 | 0.44 | model | linearity, d7bef8d |
-| INL after calibration | ≤ 1.5 LSB | 0.49 | 0.77 | 1.03 | model | linearity, d7bef8d |
-| Missing codes after calibration | 0 | 0 | 0 | 0 | model | linearity, d7bef8d |
-| SNDR, 95 % sine, 4096 samples (stretch) | ≥ 58 dB | 59.2 dB | 58.9 dB | 58.3 dB | model | sndr, d7bef8d |
-| Model against transistors on the four DC codes | ≤ 2 LSB | 1 LSB | 1 LSB | 1 LSB | model and extracted core | dc, d7bef8d |
-| Nine model DC codes after an endpoint fit | ≤ 3 LSB | 0.75 LSB | 1.00 LSB | 1.13 LSB | model | dc, d7bef8d |
-
-The record of `make linearity` (doc/linearity.md, 64 conversions a code after calibration, at 4534359, the same circuit) read DNL 0.23, 0.27 and 0.37 LSB and INL 0.49, 0.76 and 1.03 LSB at tt, ss_cold and ff_hot, with no missing code and the same trims as the CI run.
+The record of `make linearity` (doc/linearity.md and its plots, 64 conversions a code after calibration, at 312b620, the same circuit and model) read DNL 0.64, 0.47 and 0.62 LSB and INL 0.84, 1.22 and 1.09 LSB at tt, ss_cold and ff_hot, with no missing code.
 
 ## Model parameters
 
-Each model bench runs these block simulations itself at its own corner (model/README.md lists the decks). From the linearity runs of the clean-clone CI run of d7bef8d:
+Each model bench runs these block simulations itself at its own corner (model/README.md lists the decks). From the linearity runs of the clean-clone CI run of 3e593f4:
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | alpha (P1 against P2) | 0.936 | 0.942 | 0.930 |
-| beta (P2 against P3) | 0.867 | 0.877 | 0.855 |
-| Coarse-phase threshold at P2 | +0.51 mV | +0.58 mV | +0.29 mV |
-| Fine-phase threshold at P2 | +1.51 mV | +1.47 mV | +1.51 mV |
-| S_C's shift on P2 at 0.55 / 1.0 / 1.45 V | −2.5 / −4.0 / −4.1 mV | −2.5 / −3.4 / −2.8 mV | −2.9 / −4.4 / −5.2 mV |
-| Coarse delay at 1, 2, 4, 16 LSB (mid-scale, vrt on the reset level) | 18.3, 15.2, 12.3, 8.2 ns | 19.6, 16.0, 12.8, 8.3 ns | 17.3, 14.7, 12.2, 8.4 ns |
-| Fine return delay with S_BW at about 1 LSB | 97 ns | 97 ns | 96 ns |
+| beta (P2 against P3) | 0.844 | 0.856 | 0.830 |
+| Coarse-phase threshold at P2 | +0.00 mV | +0.21 mV | -0.41 mV |
+| Fine-phase threshold at P2 | +0.80 mV | +0.92 mV | +0.56 mV |
+| S_C's shift on P2 at 0.55 / 1.0 / 1.45 V | +4.4 / +3.0 / +3.5 mV | +3.1 / +2.4 / +4.0 mV | +5.6 / +4.2 / +3.8 mV |
+| Coarse delay at 1, 2, 4, 16 LSB (mid-scale, vrt on the reset level) | 18.2, 15.2, 12.5, 8.6 ns | 19.5, 16.1, 12.8, 8.6 ns | 16.8, 14.5, 12.3, 8.7 ns |
+| Fine return delay with S_BW at about 1 LSB | 97 ns | 98 ns | 96 ns |
 
 The fine return takes two to three cycles against the one cycle that the sequencer's code adds back, and the fine-phase threshold lowers codes further; S_C's dummy, 2.85 times S_C, holds P2 a few mV above the tap and makes up both, so that the dark end reads 0 to +2 LSB high at every corner (the dark bench) and a dark pixel's noise is not clipped at code 0.
 
@@ -131,12 +146,12 @@ The sequencer (rtl/thoramp_seq.sv) is checked by seq_tb, a self-checking testben
 
 | Item | Limit | Value | Run |
 |---|---|---|---|
-| seq_tb failures | 0 | 0 | seq_tb, d7bef8d |
-| Outputs unknown after reset | 0 | 0 | seq_tb, d7bef8d |
-| Worst setup slack, slow and fast, derated 5 % | ≥ 0 | 1.55 ns (slow) | seq_flow, d7bef8d |
-| Worst hold slack, slow and fast, derated 5 % | ≥ 0 | 0.117 ns (fast) | seq_flow, d7bef8d |
-| Routing and DRC violations (density rules excluded) | 0 | 0 | seq_flow, d7bef8d |
-| Sequencer power at 20 MHz, the flow's estimate (stretch) | ≤ 35 uW | **162 uW** (fast), 106 uW (slow) | seq_flow, d7bef8d |
+| seq_tb failures | 0 | 0 | seq_tb, 3e593f4 |
+| Outputs unknown after reset | 0 | 0 | seq_tb, 3e593f4 |
+| Worst setup slack, slow and fast, derated 5 % | ≥ 0 | 1.56 ns | seq_flow, 3e593f4 |
+| Worst hold slack, slow and fast, derated 5 % | ≥ 0 | 0.117 ns | seq_flow, 3e593f4 |
+| Routing and DRC violations (density rules excluded) | 0 | 0 | seq_flow, 3e593f4 |
+| Sequencer power at 20 MHz, the flow's estimate (stretch) | ≤ 35 uW | **165 uW** | seq_flow, 3e593f4 |
 
 The flow's power estimate uses OpenSTA's default switching activity and counts the clock-gated registers as clocked every cycle, so it is far above what the column logic draws; an estimate from the testbench's activity is not built.
 
