@@ -155,7 +155,7 @@ is not built yet.
      - cmp_delay read 23.05 ns at the slow, hot, low-supply crossing (tap 1, vrt 50 mV high), PreAmp1 being the slow part.
      - serious
      - None yet within the column power: PreAmp1 at 10 uA is 0.6 ns faster for 6.6 uW.
-     - `make crossings` (doc/crossings.md): 22.02 ns at 402b3d9 after the wiring after PreAmp2 was redrawn; 22.24 ns with C_D at 0.7 pF, and 22.00 ns at d1cdd60 with C_D's bottom plates 1.8 um apart; listed in signoff/pending (crossing_comparator_delay).
+     - `make crossings` (doc/crossings.md): 22.02 ns at 402b3d9 after the wiring after PreAmp2 was redrawn; 22.24 ns with C_D at 0.7 pF, and 22.00 ns at d1cdd60 with C_D's bottom plates 1.8 um apart, 21.99 ns at 312b620 on the final circuit; listed in signoff/pending (crossing_comparator_delay).
    * - V2
      - cmp_delay placed its 2 LSB step against the ideal threshold, so the chain's own 0.3 to 0.8 LSB offset counted as overdrive.
      - serious
@@ -185,7 +185,7 @@ is not built yet.
      - The column draws about 80 uW against the plan's 48 uW, with PreAmp2 at 18 uA and PreAmp3 at 9 uA.
      - minor
      - None in this revision: PreAmp2 18 to 12.4 uA would save 7 uW for 0.6 ns of delay, which ss_cold does not have.
-     - power at tt (column_power): 83.0 uW (``signoff sim signoff/thoramp.toml power --corner tt`` at b2cca2d); 83.69 uW in the clean-clone run of 4ed6074 (listed as column_power_83uw).
+     - power at tt (column_power): 83.0 uW (``signoff sim signoff/thoramp.toml power --corner tt`` at b2cca2d); 83.69 uW in the clean-clone run of 3e593f4 (listed as column_power_83uw; a side-by-side rerun with 4534359 places the 0.53 uA on the 1.2 V supply around the sampling cycles and the fine decision, with no bias moved).
    * - M1
      - With sh_delay of 1 or more, a decision at tap 32 opens S_H together with S_C (S_H is forced open in cycle 51), so the last coarse interval alone carries S_H's early shift (0.65 LSB at tt). Calibration compared the settings on ramps of 4 conversions a code, whose largest DNL was set by the count, took sh_delay 1 at tt, and the final ramp read 0.82 LSB of DNL at code 986.
      - serious
@@ -205,17 +205,17 @@ is not built yet.
      - The noise total left out the fine line frozen on P2 as S_C opens, the band below the auto-zero's high-pass of the stages after C_D, and vcm1's source, and took P2's term as kT/C_H.
      - serious
      - noise counts every sampled term apart (the held coarse line as v(P2) − beta v(P3), the frozen fine line, the low band from 100 Hz to 25 kHz with PreAmp2's inputs held, vcm1 at a stated pin allowance of 5 nV/√Hz to 1 MHz, kT beta/C_H, PreAmp1 at balance and 47 mV off); the ramp generator's buffers and tap networks were sized for noise, and C_D went to 0.7 pF with S_A shortened.
-     - noise at 27 C and 85 C: 273.9 and 298.4 uV, met (column terms 246.6 and 269.6 uV, line terms 119.1 and 128.0 uV; ``signoff sim signoff/thoramp.toml noise --corner tt`` at d1cdd60, doc/noise.md). The bench as it landed read 308.8 and 333.3 uV, and 321 and 348 uV on that circuit once the missing terms were added.
+     - noise at 27 C and 85 C: 273.9 and 298.4 uV, met (column terms 246.6 and 269.6 uV, line terms 119.1 and 128.0 uV; ``signoff sim signoff/thoramp.toml noise --corner tt`` at d1cdd60); 273.7 and 297.7 uV (column 246.6 and 269.5, lines 118.6 and 126.4) on the final circuit in the clean-clone run of 3e593f4 and in `make noise-plot` at 312b620 (doc/noise.md). The bench as it landed read 308.8 and 333.3 uV, and 321 and 348 uV on that circuit once the missing terms were added.
    * - R22
      - The model drew only kT/C, about half the noise bench's total, so SNDR passed without the other terms.
      - serious
      - The model draws every term of its corner's noise bench run, seeded, at its sampling moment (auto-zero terms as S_A opens, held and frozen lines as S_C opens, chain and fine line on each fine sample).
-     - linearity prints the calibrated model's sigma from its code transitions beside the noise bench's total (model_noise_ratio, 0.9 to 1.1): 0.973, 0.987 and 1.024 at tt, ss_cold and ff_hot in the clean-clone run of 4ed6074 (DNL 0.56, 0.50 and 0.59 LSB, INL 0.97, 1.36 and 1.32 LSB); sndr 57.5, 56.6 and 57.1 dB, below the 58 dB stretch row (listed).
+     - linearity prints the calibrated model's sigma from its code transitions beside the noise bench's total (model_noise_ratio, 0.9 to 1.1): 0.973, 0.987 and 1.024 at tt, ss_cold and ff_hot in the clean-clone run of 3e593f4 (DNL 0.56, 0.50 and 0.59 LSB, INL 0.97, 1.36 and 1.32 LSB); sndr 57.5, 56.6 and 57.1 dB, below the 58 dB stretch row (listed).
    * - R32
      - Offset sigma over the 30 seeds had no margin (2.98 mV against 3 mV).
      - minor
      - Judged again after C_D, S_A and S_C changed; nothing was aimed at it alone. The 30 draws change with every device added or resized, so figures of two netlists do not pair.
-     - offset, 30 samples at tt: 2.56 mV at d1cdd60 (``signoff sim signoff/thoramp.toml offset --corner tt``; 2.98 mV before), offset_systematic −0.23 mV.
+     - offset, 30 samples at tt: 2.56 mV at d1cdd60 (``signoff sim signoff/thoramp.toml offset --corner tt``; 2.98 mV before), offset_systematic −0.23 mV; the same 2.56 mV in the clean-clone run of 3e593f4.
    * - R33
      - A weak hold path beside S_C has no clock edge to open on before the coarse line moves.
      - serious
@@ -230,12 +230,12 @@ is not built yet.
      - A quiet level on P3 during the coarse phase is kicked by every coarse step and loses the fine buffer's offset cancellation.
      - serious
      - P3 stays on vrf; vrf was made quiet at its source (the fine buffer's input pair and mirror, its loop, the fine divider four times wider, 5.4 pF on the fine string's ends).
-     - noise (frozen_fine_uv, fine_line_uv) and rampbuf (the fine line's 15-tap jump at 50 ns): frozen_fine_uv 62.0 and 67.8 uV at d1cdd60; with the fine buffer at twice its current and Cc (4ed6074) 56.8 and 60.6 uV in a targeted run.
+     - noise (frozen_fine_uv, fine_line_uv) and rampbuf (the fine line's 15-tap jump at 50 ns): frozen_fine_uv 62.0 and 67.8 uV at d1cdd60; with the fine buffer at twice its current and Cc 56.8 and 60.6 uV (clean-clone run of 3e593f4).
    * - R36
      - A larger C_D keeps the auto-zero's time constant only at balance; with vrt 0.1 V off the reset level the starved diode sets it.
      - serious
      - C_D grew 1.4 times (0.5 to 0.7 pF a side) and S_A was shortened from 2 to 0.8 um, so the starved case keeps about 33 ns (19 ns at balance).
-     - reset_offset at tt in the clean-clone run of 4ed6074 (see the README); at the slow, hot, low-supply crossing in `make crossings` at d1cdd60 (doc/crossings.md) 1.68 LSB, met (2.70 LSB at 402b3d9).
+     - reset_offset at tt: 0.75 LSB in the clean-clone run of 3e593f4; at the slow, hot, low-supply crossing in `make crossings` at 312b620 (doc/crossings.md) 1.67 LSB, met (2.70 LSB at 402b3d9).
    * - R37
      - Codes read 6 to 8 LSB low and the first coarse interval 3 to 4 LSB lower still, so inputs below about 10 LSB read 0 without a flag.
      - serious

@@ -91,7 +91,7 @@ make setup convert      # installs the Python packages, builds the sequencer and
 make test               # pytest, then `signoff run` on signoff/thoramp_core.toml and signoff/thoramp.toml
 ```
 
-`signoff` is the machine's sign-off command and a tool this project needs; it runs the benches at every corner, draws nothing and holds each figure to the specification. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. On 8 cores the whole .ci/run took 79 minutes for 3e593f4 (467 minutes of CPU), most of it the whole-column conversion benches on the extracted core, the power bench (its column logic runs as transistors, 28 minutes alone) and the 31 runs of the trim bench; signoff's spec check took 62 minutes and its faults check 12. The model benches take 6 to 16 minutes a corner, most of it their own block runs (the ss_cold noise deck alone about 9 minutes), since the model runs in Verilator.
+`signoff` is the machine's sign-off command and a tool this project needs; it runs the benches at every corner, draws nothing and holds each figure to the specification. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. On 8 cores the whole .ci/run took 79 minutes for 3e593f4 (467 minutes of CPU), most of it the whole-column conversion benches on the extracted core, the power bench (its column logic runs as transistors, 28 minutes alone) and the 31 runs of the trim bench; signoff's spec check took 62 minutes and its faults check 12. The model benches take 6 to 16 minutes a corner, most of it their own block runs (the ss_cold noise deck alone about 14 minutes in that run), since the model runs in Verilator.
 
 The model runs in Verilator (`verilator --binary --timing`), which gives the same codes as Icarus Verilog on the same inputs, seeds and parameter files (20 000 conversions on three corners' files, compared code for code) about 40 times faster; the sequencer's own benches (seq_tb, tests/test_seq_rtl.py) stay in Icarus (`iverilog -g2012`). Each model bench (linearity, sndr, and the post of dc) runs its own block simulations at its corner through signoff's header and netlist before the model converts, and calibrates the column from its codes (doc/datasheet.md gives the procedure). seq_tb runs the sequencer's self-checking testbench around the model, and seq_flow takes the sequencer through the kit's stock OpenROAD flow in $FLOW_HOME.
 

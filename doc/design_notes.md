@@ -153,5 +153,7 @@ The noise bench (benches/noise.sp) counts each term as the circuit samples it. F
   - The plates 1.5 um apart at the same size (the left plate then stands 0.6 um past the field): o1p to o1n 3.59 fF, the same tracks, 22.01 ns. At 9.0 by 51.48 um and 2.4 um apart the router again laid out the core anew (42 tracks), and cmp_delay found no threshold (not analysed). At 9.3 by 49.82 um and 1.8 um apart: o1p to o1n 3.38 fF, 45 tracks as before, 22.00 ns. That one is kept; the rest of the o1p to o1n coupling is in the wiring, and the slow-hot crossing remains listed.
 - **A lost trim sweep.** After C_D and the dummy changed, every mismatch draw changed with them, and at seed 25 the trim bench's DC sweep stopped at ftrim 2 ("trouble with node vrt"): Newton failed within the default 50 iterations of a sweep point, and gmin stepping, source stepping and the transient fallback all failed after it, so trim_margin_mismatch had no value. With up to 500 iterations a point (itl2), that sample's sweep runs through and reads code 20.30 with 10.70 codes of margin, as at the nominal draw.
 - **The trim sweep cost most of CI's transistor time.** With 500 iterations a point, the nominal run and 30 mismatch samples of the trim bench took 158 minutes of CPU in the clean-clone run of 4ed6074 (95 to 740 s a sample). Each code change flipped the latches of up to five level shifters in one Newton step, and the point fell back to gmin stepping after its 500 iterations; the ramp generator alone, swept in binary order, took 20 000 iterations for 32 codes, while the ladder with ideal gate levels, or the level shifters of one group alone, swept without a fallback. In Gray order one latch flips a point (10 700 iterations). At ngspice's default limit of 50 the sweeps of seeds 25 and 28 and the nominal draw then ran through in 60 to 87 s, but seed 7's sweep and seed 17's first operating point failed every fallback (gmin and source steps also take itl2). The bench now sweeps in Gray order and in half points, where the one changing bit stands at mid-rail, first on tap 0 and then back down on tap 63, and keeps itl2 at 500: the nominal draw and all 30 samples run through and read the figures of the binary sweep to 1e-8 (trim code 19.70 to 20.11 over the samples), in 80 minutes of CPU for the 31 runs (`signoff sim signoff/thoramp.toml trim --corner tt --samples 30` at 312b620).
+- **Where CI's time went after that.** The clean-clone run of 3e593f4 took 79 minutes on 8 cores (467 minutes of CPU) and ended SIGNOFF PASS for both configurations. signoff started the benches eight at a time in the order of their first specification rows, so reset_offset (12 minutes), whose row came last, ran nearly alone at the end; the project rows of reset_offset and trim now come first in signoff/thoramp.toml (not yet timed in a full run). The whole-column transients on the extracted core remain the bulk: dc 26 minutes a corner, power 28, convert 14, top 12, dark 15. KLU in place of ngspice's default sparse solver read the same convert figures and was 11 % faster on it (6 % on cmp_delay); not taken, as it changes every transistor run for a small gain.
+- **Column power 0.7 uW above the earlier 83.0 uW.** The power bench of 4534359 and 312b620, rerun side by side with the supply currents written out, differ only on the 1.2 V supply (+0.53 uA on average), with a median difference of 0.04 uA over the conversion: no bias moved. The excess sits in the sampling and auto-zero cycles (about +1 uA) and around the fine decision (+3 to +7.5 uA between 4.78 and 5.28 us), whose cycle moved for this input with the dark-end work. The gates that switch more were not found; the row stays listed (column_power_83uw).
 - **The ss_cold noise deck ran past its guard.** Since the model's characterisation runs the noise deck, each model bench at ss_cold spends about 9 minutes in it (28 operating points, each by dynamic gmin stepping). With the machine loaded by other runs, one `make linearity` at ss_cold passed the 900 s guard on a single ngspice run and the corner had no record. The guard is now 2400 s; it only stops a run that never ends, and the bench's minutes bound the whole.
 - **The coarse taps bent at vrb.** The clean-clone CI run of c4717fe (stopped before its end) read linearity at ff_hot as DNL 1.22 and INL 4.01 LSB (tt 0.47 and 1.28), and SNDR 49.3 dB at ff_hot. The model's coarse taps, from the ladder and the coarse buffer's DC transfer, bent by 4 LSB over the last four taps at ff_hot (1.45 LSB at tt). The new coarse buffer's wide pair has a low Vsg, and its 16u/1u mirror diode sat at 0.94 V, so with the line at 0.5 V the pair had 0.19 V across it and lost its gain: the buffer's error went from −5.6 mV at 1.0 V to −11.8 mV at 0.5 V (a DC sweep of the buffer alone at ff_hot). A mirror of 32u reads −3.9 and −5.0 mV, 64u −2.6 and −3.0 mV; the tap INL at ff_hot fell to 0.92 and 0.40 LSB. The wider mirror raises gm3/gm1 and the held coarse term: noise read 299.41 uV at 85 C with 32u and 300.68 uV with 64u. The fine buffer's pair current and Cc were doubled (160 uA, 10.4 pF, the loop unchanged), which took the frozen fine term from 67.8 to 60.6 uV: with the 32u mirror the noise reads 273.7 and 297.7 uV, with 64u 275.0 and 299.0 uV. Linearity with 64u read DNL 0.62 and INL 0.89 LSB at tt and 0.62 and 1.11 LSB at ff_hot; with 32u the calibration's ramp at ff_hot read INL 1.24 LSB. The 32u mirror and the doubled fine buffer are kept, for margin on both rows; the ramp generator draws about 260 uW more.
