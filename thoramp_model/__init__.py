@@ -1,7 +1,8 @@
 """Python access to the timed real-number model of one Thoramp column.
 
 The model (model/thoramp_model.sv) runs in Verilator around the product's own
-sequencer (Icarus gives the same codes, about 40 times slower). Build it once into a folder, then convert lists of pixel levels:
+sequencer (Icarus gives the same codes, about 40 times slower). Build it once
+into a folder, then convert lists of pixel levels:
 
     from thoramp_model import build, pixel
     model = build(Path("build/model"))
@@ -131,18 +132,24 @@ class Model:
             return parse_codes(codes.read_text(), len(inputs))
 
 
-def compile_harness(folder, top, sources):
-    """Compile the module top from sources (paths from the project's root) and the kit's
-    clock gate into folder, and return the binary."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    iverilog = _tool("iverilog")
+def _clock_gate(folder):
+    """Write the kit's clock gate model into folder and return its path."""
     stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
     gate = folder / "sg13g2_slgcp_1.v"
     try:
         gate.write_text(clock_gate_model(stdcell))
     except (OSError, SystemExit) as error:
         raise ModelError(f"no clock gate model from the kit: {error}") from error
+    return gate
+
+
+def compile_harness(folder, top, sources):
+    """Compile the module top from sources (paths from the project's root) and the kit's
+    clock gate into folder, and return the binary."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    iverilog = _tool("iverilog")
+    gate = _clock_gate(folder)
     binary = folder / f"{top}.vvp"
     _run([iverilog, "-g2012", "-s", top, "-o", str(binary),
           *[str(ROOT / source) for source in sources], str(gate)], folder, BUILD_SECONDS)
@@ -155,12 +162,7 @@ def compile_verilated(folder, top, sources):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     verilator = _tool("verilator")
-    stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-    gate = folder / "sg13g2_slgcp_1.v"
-    try:
-        gate.write_text(clock_gate_model(stdcell))
-    except (OSError, SystemExit) as error:
-        raise ModelError(f"no clock gate model from the kit: {error}") from error
+    gate = _clock_gate(folder)
     # Width and style warnings of the RTL and the gate's specify block are
     # Verilator's lint, which the sequencer's own flow covers; errors stop the build.
     _run([verilator, "--binary", "--timing", "-j", "1", "-Wno-lint", "-Wno-style", "-Wno-SPECIFYIGN",
